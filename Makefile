@@ -1,0 +1,56 @@
+BUILD := build
+OPTERN := $(BUILD)/cmake/optern
+CELLS := sti
+PYTHON ?= python3
+JOBS ?= 2
+STAGE := tools/stage.sh
+
+GENERATOR_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.hpp' -o -name '*.inc')
+VIEWS := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).gds)
+EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
+
+.PHONY: all generator cells extract lef check signoff test clean
+
+all: cells extract
+
+# GENERATOR
+generator:
+	@$(STAGE) generator "1 build" $(MAKE) --no-print-directory $(OPTERN)
+
+$(OPTERN): $(GENERATOR_SOURCES)
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# Every device size of every schematic is simulated at each corner before anything is drawn
+$(BUILD)/sizes.tsv: tools/check_sizes.py $(wildcard cells/*.cdl)
+	OMP_NUM_THREADS=1 $(PYTHON) tools/check_sizes.py --out $@
+
+# CELLS
+cells: generator
+	@$(STAGE) views "$(words $(CELLS)) layouts" $(MAKE) --no-print-directory $(VIEWS)
+
+$(BUILD)/cells/%.gds: $(OPTERN) cells/%.cdl $(BUILD)/sizes.tsv
+	$(OPTERN) cell $* --out $(BUILD)/cells --sizes $(BUILD)/sizes.tsv
+
+# The committed LEF follows the drawn layout
+lef: cells
+	cp $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).lef) lef/
+
+# EXTRACTION, the netlist that characterisation and the benches use
+extract: cells
+	@$(STAGE) extraction "$(words $(CELLS)) netlists" $(MAKE) --no-print-directory $(EXTRACTED)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/cells/%.gds cells/%.cdl
+	signoff extract signoff/optern.toml $*
+
+# CHECKS
+check: all signoff test
+
+signoff: all
+	@$(STAGE) signoff "1 run of signoff/optern.toml" signoff run signoff/optern.toml
+
+test: all
+	@$(STAGE) pytest "the tests under tests/" env OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The plan was reviewed before design work began, and a second set of cases came later from a reading of
+the plan and the specification. This table follows each finding into the project: what fails, how
+badly, what we changed, and the test or run that covers it here. Where the part it concerns is not built
+yet, the last column names the row of ``signoff/pending`` that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The carry of the incrementer slice would cross the met2 wall that the VMID stubs of a slice form,
+       and short to VMID or break met2 spacing.
+     - high
+     - The carry crosses on met3 in the THA row, with via stacks to both pins. No signal crosses a slice
+       boundary on met2.
+     - not built; pending ``library:slice:inc4``
+   * - 2
+     - FILL placed after routing would land a VMID stub on a used met2 track with no via to the stripes.
+     - high
+     - TAP and FILL carry the rails only, with no met2.
+     - not built; pending ``library:cell:tap`` and ``library:cell:fill``
+   * - 3
+     - STI beside a kit cell: hvtp set 0.19 um inside a side breaks hvtp.2 against the kit's flush hvtp,
+       and an lvt device near a side breaks lvtn.9 against the kit's hvt pfets.
+     - high
+     - hvtp runs flush to both sides over y 1.25 to 2.72 um. Low-threshold gates stay 0.40 um inside
+       each side (lvtn.9 less the kit's 0.34 um setback), which the generator refuses to break. The
+       first abutment run showed the same fault across the VDD rail, against the hvt pfets of a
+       mirrored row; low-threshold p devices now stop at y 2.16 um, below an hvtp strip kept whole
+       along the top edge.
+     - signoff abutment check of sti with itself and three kit cells, in every flip
+   * - 4
+     - A TDFFRS with its master feedback cut keeps its level as charge for the whole 2 us park, so the
+       truth bench passes and the fault is never caught.
+     - high
+     - Storage nodes are labelled in the top cell, and the bench pushes 10 nA each way into each node
+       during each hold.
+     - not built; pending ``library:fault:tdffrs_master_feedback``
+   * - 5
+     - A copied CMake build folder keeps absolute paths, so a fault's rebuild compiles the unpatched code.
+     - high
+     - Each fault's build configures a fresh tree inside the copy, ``cmake -S . -B build/fault``.
+     - no fault exists yet; pending ``library:fault:*``
+   * - 6
+     - A level-1 output at the edge of a 10% band sits on the NTI switching point, and benches that drive
+       only nominal levels cannot see it.
+     - high
+     - Output bands of 5% of VDD, input bands of 15% read correctly, and truth benches that drive the
+       input band edges. The NTI and PTI switching points must then fall within 15 to 35% and 65 to 85%
+       of VDD.
+     - bench ``sti_truth`` (15, 35, 65 and 85% of VDD, every move from both sides) under spec rows
+       sti_errors, sti_low, sti_mid and sti_high; bench ``sti_dc`` under rows sti_nti_switch and
+       sti_pti_switch; both at tt and ss on the extracted netlist
+   * - 7
+     - VMID shorted to VDD in a slice puts two ideal sources on one node, and ngspice stops on a singular
+       matrix, which is no catch.
+     - medium
+     - The fault names lvs of the array alone.
+     - not built; pending ``library:fault:inc4_vmid_short``
+   * - 8
+     - pdngen's via pads on the rails overlap VMID stubs that start at y 0.07 um.
+     - high
+     - Stubs run from y 0.38 to 2.34 um, a rail's half width plus met2 spacing short of each rail centre.
+     - a compile-time assertion in the row template, and
+       ``tests/test_sti_layout.py::test_vmid_stub_stops_short_of_both_rails``, which reads the stub's
+       extent from the GDS
+   * - 9
+     - Characterisation at 5 by 5 points with 5 ps steps takes about 83 minutes a corner on 2 cores.
+     - high
+     - 3 by 3 grids, a 20 ps maximum step checked against 2 ps at one point a cell, timing checks at the
+       centre slews with at most 6 steps.
+     - not built; pending ``library:view:liberty``
+   * - 10
+     - 81 increments of the 4-trit array at 10 ns each, run five times, take 12 to 30 minutes.
+     - high
+     - A committed set of 20 increments for delay and energy, the comparison at tt only.
+     - not built; pending ``optern:spec:inc4_*`` and ``library:compare``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An output that passes a third level crosses the plan's thresholds before it arrives, so delays
+       come out short. It holds for STI: with A falling from 2 to 0, Y pauses at VMID and crosses
+       3VDD/4 about 325 ps after VDD/2 at tt on the extracted netlist.
+     - high
+     - Time each transition at its last crossing of the midpoint next to the final level, in the
+       characteriser and the plain decks alike.
+     - bench ``sti_pause`` under stretch rows sti_rise_late and sti_fall_late records the gap; the
+       characteriser is not built, pending ``library:char:delay_thresholds``
+   * - 2
+     - The array's truth bench would run only the 20 comparison increments at nominal levels, so most of
+       what its locked row states is never run.
+     - high
+     - inc4_truth takes errors and levels from all 81 input states at nominal and band-edge levels as
+       well as from the 20 increments.
+     - not built; pending ``optern:spec:inc4_*``
+   * - 3
+     - A hold search that looks only at a delay push-out accepts a flip-flop that captured the wrong
+       level, because the wrong level still crosses the 0-1 threshold on time.
+     - high
+     - A constraint trial passes only if Q settles and stays in the band of the level meant, and each D
+       transition runs from both other starting levels of Q.
+     - not built; pending ``library:char:constraint_band``
+   * - 4
+     - A tapless TDFFRS is wider than the 15 um that taps beside it can serve. Our STI alone is 11.96 um,
+       so a flip-flop of four STIs is far wider.
+     - high
+     - Well and substrate taps inside every cell too wide to be served from its sides, shown as VPB-VDD
+       and VNB-VSS ties in its schematic.
+     - not built; pending ``library:cell:tdffrs``
+   * - 5
+     - A bare transmission gate passes a band-edge input unchanged, so its output leaves the output band.
+     - high
+     - Two STIs in series ahead of the gate, with A an input and Y an output, and the band-edge inputs
+       kept in the bench.
+     - not built; pending ``library:cell:tgate``

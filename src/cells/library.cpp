@@ -1,0 +1,18 @@
+#include "cells/library.hpp"
+
+namespace optern::cells {
+
+const std::vector<Builder>& library() {
+    static const std::vector<Builder> cells{
+        {"sti", sti},
+    };
+    return cells;
+}
+
+const Builder* find(const std::string& name) {
+    for (const auto& builder : library())
+        if (builder.name == name) return &builder;
+    return nullptr;
+}
+
+}  // namespace optern::cells

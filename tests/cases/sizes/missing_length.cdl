@@ -1,0 +1,3 @@
+.subckt missing_length A Y VDD VSS VPB VNB
+XMn Y A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 m=1
+.ends

@@ -1,0 +1,3 @@
+.subckt mos_line A Y VDD VSS VPB VNB
+MMn Y A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+.ends

@@ -1,0 +1,3 @@
+.subckt zero_width A Y VDD VSS VPB VNB
+XMn Y A VSS VNB sky130_fd_pr__nfet_01v8 w=0 l=0.15 m=1
+.ends

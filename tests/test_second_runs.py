@@ -1,0 +1,102 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined/sky130.lib.spice")
+CORNER = ("tt", 1.8, 25)
+
+
+def ngspice(folder, name, body):
+    corner, vdd, temp = CORNER
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        name,
+        f".lib {MODELS} {corner}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".include {ROOT / 'cells' / 'sti.cdl'}",
+        body,
+        ".end",
+        "",
+    ]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def measured(output, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    assert found, f"{name} missing from the run"
+    return float(found.group(1))
+
+
+def bench_body(path):
+    # The bench without its title line and final .end, as signoff would run it
+    lines = (ROOT / path).read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+@pytest.fixture(scope="module")
+def sti_dc(tmp_path_factory):
+    return ngspice(tmp_path_factory.mktemp("sti_dc"), "sti_dc", bench_body("benches/sti_dc.sp"))
+
+
+def test_switching_points_and_current_against_operating_points(sti_dc, tmp_path):
+    vdd = CORNER[1]
+    # A second run finds the switching points from separate operating points and reads the currents
+    # from the sources themselves
+    points = [round(p * 0.25, 2) for p in range(0, 401)]
+    lines = ["vvdd vdd 0 {vdd}", "vvmid vmid 0 {vdd/2}", "va a 0 0", "xdut a y vdd 0 vmid vdd 0 sti",
+             ".control", "set wr_singlescale", "set noaskquit"]
+    for pct in points:
+        lines += [f"alter va dc = {pct * vdd / 100}", "op",
+                  f"echo point {pct} $&v(xdut.nti) $&v(xdut.pti) $&i(vvdd) $&i(vvmid)"]
+    lines += ["quit", ".endc"]
+    output = ngspice(tmp_path, "operating_points", "\n".join(lines))
+    table = [tuple(float(v) for v in line.split()[1:]) for line in output.splitlines() if line.startswith("point ")]
+    assert len(table) == len(points)
+
+    def crossing(column):
+        for (p0, *a), (p1, *b) in zip(table, table[1:]):
+            if a[column] >= vdd / 2 > b[column]:
+                return p0 + (p1 - p0) * (a[column] - vdd / 2) / (a[column] - b[column])
+        raise AssertionError("no crossing")
+
+    assert crossing(0) == pytest.approx(measured(sti_dc, "nti_switch_pct"), abs=0.3)
+    assert crossing(1) == pytest.approx(measured(sti_dc, "pti_switch_pct"), abs=0.3)
+    at_mid = dict((p, row) for p, *row in table)[50.0]
+    # ngspice gives a source's current flowing into its positive node, so out of VDD is its negative
+    assert -at_mid[2] * 1e6 == pytest.approx(measured(sti_dc, "vdd_current_ua"), rel=0.02)
+    assert measured(sti_dc, "vdd_current_ua") > 0
+
+
+def test_pause_against_the_raw_waveform(tmp_path):
+    output = ngspice(tmp_path, "sti_pause",
+                     bench_body("benches/sti_pause.sp") + "\n.control\nrun\nwrdata wave.txt v(y)\n.endc")
+    vdd = CORNER[1]
+    samples = [tuple(float(v) for v in line.split()[:2]) for line in (tmp_path / "wave.txt").read_text().splitlines()
+               if line.strip()]
+    rising = [(t, v) for t, v in samples if t > 12e-9]
+
+    def first_rise(level):
+        for (t0, v0), (t1, v1) in zip(rising, rising[1:]):
+            if v0 < level <= v1:
+                return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+        raise AssertionError("no rise")
+
+    def last_cross(level):
+        last = None
+        for (t0, v0), (t1, v1) in zip(rising, rising[1:]):
+            if (v0 - level) * (v1 - level) < 0:
+                last = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+        assert last is not None
+        return last
+
+    late_ps = (last_cross(3 * vdd / 4) - first_rise(vdd / 2)) * 1e12
+    assert late_ps == pytest.approx(measured(output, "rise_late_ps"), abs=5)
+    assert late_ps > 0

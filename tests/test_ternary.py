@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import ternary  # noqa: E402
+
+
+# TRUTH TABLES
+
+def test_sti_table():
+    assert ternary.truth_table("sti") == {(0,): {"Y": 2}, (1,): {"Y": 1}, (2,): {"Y": 0}}
+
+
+def test_two_input_tables():
+    tmin = ternary.truth_table("tmin")
+    tmax = ternary.truth_table("tmax")
+    tha = ternary.truth_table("tha")
+    assert len(tmin) == len(tmax) == len(tha) == 9
+    assert tmin[(2, 1)] == {"Y": 1} and tmin[(0, 2)] == {"Y": 0}
+    assert tmax[(2, 1)] == {"Y": 2} and tmax[(0, 1)] == {"Y": 1}
+    assert tha[(1, 1)] == {"S": 2, "C": 0}
+    assert tha[(2, 1)] == {"S": 0, "C": 1}
+    assert tha[(2, 2)] == {"S": 1, "C": 1}
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(ValueError, match="nocell"):
+        ternary.truth_table("nocell")
+
+
+def test_function_that_gives_no_trit_fails(monkeypatch):
+    monkeypatch.setitem(ternary.CELLS, "broken", ternary.Cell(("A",), {"Y": lambda a: a + 1}))
+    with pytest.raises(ValueError, match="no trit"):
+        ternary.truth_table("broken")
+
+
+# BANDS
+
+@pytest.mark.parametrize("percent, inside, outside", [
+    (15.0, 0, None), (35.0, 1, None), (65.0, 1, None), (85.0, 2, None),
+])
+def test_input_band_edges(percent, inside, outside):
+    step = 0.001 if percent in (15.0, 65.0) else -0.001
+    assert ternary.read_input(percent) == inside
+    assert ternary.read_input(percent + step) is outside
+
+
+@pytest.mark.parametrize("percent, inside", [(5.0, 0), (45.0, 1), (55.0, 1), (95.0, 2)])
+def test_output_band_edges(percent, inside):
+    step = 0.001 if percent in (5.0, 55.0) else -0.001
+    assert ternary.read_output(percent) == inside
+    assert ternary.read_output(percent + step) is None
+
+
+def test_levels_beyond_the_rails():
+    assert ternary.read_input(-3.0) == 0
+    assert ternary.read_output(104.0) == 2
+    assert ternary.read_input(float("nan")) is None
+
+
+def test_percent_and_volts():
+    assert ternary.percent_of(0.27, 1.8) == pytest.approx(15.0)
+    assert ternary.volts_of(85.0, 1.6) == pytest.approx(1.36)
+
+
+# CODES
+
+def test_codes():
+    assert [ternary.to_code(trit) for trit in ternary.TRITS] == ["00", "01", "10"]
+    assert [ternary.from_code(bits) for bits in ("00", "01", "10")] == [0, 1, 2]
+    for bits in ("11", "xx", "0x", "z1", "1"):
+        assert ternary.from_code(bits) is None

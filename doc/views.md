@@ -1,0 +1,40 @@
+# Views
+
+Each cell has a schematic, a layout, a LEF abstract and a Verilog model. The schematic is source in
+`cells/`. The layout is drawn by the cell's C++ code from the schematic's device sizes, with wiring of
+its own, so LVS compares two descriptions written apart.
+
+| view | file | made by |
+|---|---|---|
+| schematic | cells/NAME.cdl | source; `optern cell` copies it beside the other views |
+| layout | build/cells/NAME.gds, NAME.mag | `optern cell` |
+| LEF | lef/NAME.lef, committed | `optern cell`, from the drawn layout; `make lef` copies it |
+| Verilog model | verilog/optern.v | source for now; the characteriser will add specify blocks |
+| extracted netlist | build/extracted/NAME.spice | `signoff extract`, the one netlist that benches and characterisation use |
+
+## Trits on pins
+
+A trit pin P is one wire in the GDS, the LEF and the schematic. In the Verilog model, and later in
+Liberty, it is the bus P[1:0]:
+
+| trit | wire | P[1] | P[0] |
+|---|---|---|---|
+| 0 | VSS | 0 | 0 |
+| 1 | VMID | 0 | 1 |
+| 2 | VDD | 1 | 0 |
+
+P[1] is high for 2 and P[0] for 1. The code 2'b11 never occurs, and a model that sees it, or an x or z,
+drives 2'bxx on every output it affects.
+
+## Port order
+
+Signals first, then VDD, VSS, VMID, VPB and VNB. A binary cell has no VMID. The cells are tapless, so
+VPB and VNB are the nwell and the substrate, labelled as the kit's hd cells label them.
+
+## Layout rules
+
+Every dimension the generator draws comes from `src/tech/rules.inc`, which `tools/rules_from_tech.py`
+writes from the drc section of the kit's Magic tech file, keeping each rule's deck name. Cut sizes come
+from the same file's GDS output style, and the threshold markers' growth and bridging from its LVTN and
+HVTP rules. Before a view is written, the generator checks width, spacing, enclosure and area on the
+layers it draws; a cell that fails is not written and the message names the rule and the place.
