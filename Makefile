@@ -1,6 +1,6 @@
 BUILD := build
 OPTERN := $(BUILD)/cmake/optern
-CELLS := sti
+CELLS := sti tmin
 PYTHON ?= python3
 JOBS ?= 2
 STAGE := tools/stage.sh

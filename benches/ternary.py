@@ -112,3 +112,54 @@ def truth_table(name):
                 raise ValueError(f"{name} gives {pin} = {value} for inputs {inputs}, which is no trit")
         table[inputs] = outputs
     return table
+
+
+def output_levels(name):
+    """{output pin: the trits it takes over the table}. A pin that lacks one level, as THA's carry lacks 2, is a
+    reduced-swing output."""
+    table = truth_table(name)
+    return {pin: tuple(sorted({outputs[pin] for outputs in table.values()})) for pin in cell(name).outputs}
+
+
+def inputs_of(name):
+    """{output pin: the inputs whose change alone changes it somewhere in the table}."""
+    definition = cell(name)
+    table = truth_table(name)
+
+    def matters(position, pin):
+        return any(table[inputs][pin] != table[inputs[:position] + (other,) + inputs[position + 1:]][pin]
+                   for inputs in table for other in TRITS)
+
+    return {pin: tuple(input_pin for position, input_pin in enumerate(definition.inputs) if matters(position, pin))
+            for pin in definition.outputs}
+
+
+def model_codes(name, codes):
+    """{output pin: code} that the Verilog model must give for {input pin: code}, with 'xx' on every output that an
+    input holding 11, x or z can change."""
+    definition = cell(name)
+    trits = [from_code(codes[pin]) for pin in definition.inputs]
+    unknown = {pin for pin, trit in zip(definition.inputs, trits) if trit is None}
+
+    # An output that no unknown input can change is the same for any trit there, so 0 stands in for them.
+    outputs = truth_table(name)[tuple(0 if trit is None else trit for trit in trits)]
+    depends = inputs_of(name)
+    return {pin: "xx" if unknown & set(depends[pin]) else to_code(trit) for pin, trit in outputs.items()}
+
+
+# FUNCTIONS OF THE PUBLISHED TABLES
+
+# the ternary TLG paper, Section 3.2, Eqn 5
+def nti(a):
+    return 2 if a == 0 else 0
+
+
+# the ternary TLG paper, Section 3.2, Eqn 6
+def pti(a):
+    return 0 if a == 2 else 2
+
+
+# Design of a 3-valued multiplexer based on simple ternary gates, Section IV
+def mux(select, a, b):
+    """A at select 0, B at select 2, and None at select 1, where the output goes to high impedance."""
+    return {0: a, 2: b}.get(select)

@@ -39,7 +39,8 @@ First review
        first abutment run showed the same fault across the VDD rail, against the hvt pfets of a
        mirrored row; low-threshold p devices now stop at y 2.16 um, below an hvtp strip kept whole
        along the top edge.
-     - signoff abutment check of sti with itself and three kit cells, in every flip
+     - signoff abutment check of sti and tmin with themselves, each other and three kit cells, in every
+       flip
    * - 4
      - A TDFFRS with its master feedback cut keeps its level as charge for the whole 2 us park, so the
        truth bench passes and the fault is never caught.
@@ -61,7 +62,9 @@ First review
        of VDD.
      - bench ``sti_truth`` (15, 35, 65 and 85% of VDD, every move from both sides) under spec rows
        sti_errors, sti_low, sti_mid and sti_high; bench ``sti_dc`` under rows sti_nti_switch and
-       sti_pti_switch; both at tt and ss on the extracted netlist
+       sti_pti_switch; both at tt and ss on the extracted netlist. Bench ``tmin_truth`` does the same
+       for TMIN, with every pair in which one input sits at a band edge, under rows tmin_errors,
+       tmin_low, tmin_mid and tmin_high
    * - 7
      - VMID shorted to VDD in a slice puts two ideal sources on one node, and ngspice stops on a singular
        matrix, which is no catch.

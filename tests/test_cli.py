@@ -81,7 +81,8 @@ def test_schematic_that_differs_from_the_drawn_wiring(optern, tmp_path):
     (tmp_path / "sti.cdl").write_text(text)
     result = cell(optern, tmp_path / "out", "sti", "--cells", tmp_path)
     assert result.returncode == 1
-    assert "XMdown" in result.stderr
+    assert "between Y and VSS on pti_b" in result.stderr
+    assert leftovers(tmp_path / "out") == []
 
 
 def test_size_without_a_clean_model_is_refused(optern, tmp_path):

@@ -73,3 +73,31 @@ def test_codes():
     assert [ternary.from_code(bits) for bits in ("00", "01", "10")] == [0, 1, 2]
     for bits in ("11", "xx", "0x", "z1", "1"):
         assert ternary.from_code(bits) is None
+
+
+# OUTPUT LEVELS AND DEPENDENCES
+
+def test_half_adder_carry_is_reduced_swing():
+    assert ternary.output_levels("tha") == {"S": (0, 1, 2), "C": (0, 1)}
+    assert ternary.output_levels("tmin") == {"Y": (0, 1, 2)}
+
+
+def test_inputs_of_each_output(monkeypatch):
+    monkeypatch.setitem(ternary.CELLS, "probe", ternary.Cell(("A", "B"), {"Y": lambda a, b: a, "Z": lambda a, b: 1}))
+    assert ternary.inputs_of("probe") == {"Y": ("A",), "Z": ()}
+    assert ternary.inputs_of("tha") == {"S": ("A", "B"), "C": ("A", "B")}
+
+
+# MODEL CODES
+
+def test_model_codes_of_known_inputs():
+    assert ternary.model_codes("tha", {"A": "10", "B": "01"}) == {"S": "00", "C": "01"}
+    assert ternary.model_codes("tmin", {"A": "01", "B": "10"}) == {"Y": "01"}
+
+
+@pytest.mark.parametrize("bad", ["11", "xx", "0x", "z1", "zz"])
+def test_unknown_code_reaches_only_the_outputs_it_can_change(monkeypatch, bad):
+    monkeypatch.setitem(ternary.CELLS, "probe", ternary.Cell(("A", "B"), {"Y": lambda a, b: a, "Z": lambda a, b: b}))
+    assert ternary.model_codes("probe", {"A": bad, "B": "10"}) == {"Y": "xx", "Z": "10"}
+    assert ternary.model_codes("probe", {"A": "01", "B": bad}) == {"Y": "01", "Z": "xx"}
+    assert ternary.model_codes("tha", {"A": "00", "B": bad}) == {"S": "xx", "C": "xx"}

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -134,9 +135,9 @@ def test_mag_reads_back_into_the_same_conductors(small_views, tmp_path):
     shutil.copy(small_views / "small.mag", tmp_path)
     script = tmp_path / "back.tcl"
     script.write_text("load small\ngds write back.gds\nquit -noprompt\n")
-    rc = Path(__import__("os").environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=tmp_path,
-                   capture_output=True, text=True, timeout=120, check=True)
+                   stdin=subprocess.DEVNULL, capture_output=True, text=True, check=True)
     assert (tmp_path / "back.gds").is_file()
     for name, (layer, datatype) in LAYERS.items():
         ours = gds_region(small_views / "small.gds", layer, datatype)

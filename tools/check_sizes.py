@@ -188,6 +188,8 @@ def check_corner(corner, sizes, model_file, ngspice, run_dir):
     verdicts = {}
     pending = list(sizes)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    # ngspice takes its thread count from .spiceinit, not from OMP_NUM_THREADS
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
 
     # One start checks every size. A model error stops ngspice at the first bad
     # instance only, so that size is taken out and the rest run again.

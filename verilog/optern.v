@@ -27,3 +27,74 @@ module sti (
     assign Y = y;
 
 endmodule
+
+module tmin (
+    input  [1:0] A,
+    input  [1:0] B,
+    output [1:0] Y
+`ifdef USE_POWER_PINS
+    ,
+    input        VDD,
+    input        VSS,
+    input        VMID,
+    input        VPB,
+    input        VNB
+`endif
+);
+
+    reg [1:0] y;
+
+    always @(*)
+        case ({A, B})
+            4'b0000: y = 2'b00;
+            4'b0001: y = 2'b00;
+            4'b0010: y = 2'b00;
+            4'b0100: y = 2'b00;
+            4'b0101: y = 2'b01;
+            4'b0110: y = 2'b01;
+            4'b1000: y = 2'b00;
+            4'b1001: y = 2'b01;
+            4'b1010: y = 2'b10;
+            default: y = 2'bxx;
+        endcase
+
+    assign Y = y;
+
+endmodule
+
+module tha (
+    input  [1:0] A,
+    input  [1:0] B,
+    output [1:0] S,
+    output [1:0] C
+`ifdef USE_POWER_PINS
+    ,
+    input        VDD,
+    input        VSS,
+    input        VMID,
+    input        VPB,
+    input        VNB
+`endif
+);
+
+    reg [1:0] s;
+    reg [1:0] c;
+
+    always @(*)
+        case ({A, B})
+            4'b0000: {s, c} = {2'b00, 2'b00};
+            4'b0001: {s, c} = {2'b01, 2'b00};
+            4'b0010: {s, c} = {2'b10, 2'b00};
+            4'b0100: {s, c} = {2'b01, 2'b00};
+            4'b0101: {s, c} = {2'b10, 2'b00};
+            4'b0110: {s, c} = {2'b00, 2'b01};
+            4'b1000: {s, c} = {2'b10, 2'b00};
+            4'b1001: {s, c} = {2'b00, 2'b01};
+            4'b1010: {s, c} = {2'b01, 2'b01};
+            default: {s, c} = {2'bxx, 2'bxx};
+        endcase
+
+    assign S = s;
+    assign C = c;
+
+endmodule

@@ -5,6 +5,7 @@ namespace optern::cells {
 const std::vector<Builder>& library() {
     static const std::vector<Builder> cells{
         {"sti", sti},
+        {"tmin", tmin},
     };
     return cells;
 }

@@ -18,5 +18,6 @@ const std::vector<Builder>& library();
 const Builder* find(const std::string& name);
 
 layout::Cell sti(const io::Subcircuit& schematic);
+layout::Cell tmin(const io::Subcircuit& schematic);
 
 }  // namespace optern::cells

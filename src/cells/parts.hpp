@@ -1,12 +1,15 @@
 #pragma once
 
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
 
 #include "io/cdl.hpp"
 #include "layout/cell.hpp"
+#include "layout/columns.hpp"
 #include "layout/devices.hpp"
+#include "layout/router.hpp"
 #include "layout/row.hpp"
 #include "tech/rules.hpp"
 
@@ -35,6 +38,13 @@ public:
     const io::Device& expect(const std::string& name, const std::string& drain, const std::string& gate,
                              const std::string& source);
     void single_finger(const io::Device& device) const;
+    // Fingers and gate length of the device between two nets on a gate, whichever of the two is its drain
+    int fingers(const std::string& terminal, const std::string& gate, const std::string& other) const;
+    geom::Coord length(const std::string& gate, const std::string& terminal, const std::string& other) const;
+    // A strip through the schematic: the gate between two terminals takes one finger of the one device
+    // that the schematic puts there, and the strip takes its width and flavour from those devices
+    layout::StripSpec strip(layout::Polarity polarity, const std::vector<layout::Terminal>& terminals,
+                            const std::vector<std::string>& gates);
     layout::Flavour flavour(const io::Device& device) const;
     void same_flavour(const std::vector<const io::Device*>& devices, const std::string& where) const;
     // Every device of the schematic must have been taken
@@ -43,6 +53,7 @@ public:
 private:
     const io::Subcircuit& schematic_;
     std::set<std::string> taken_;
+    std::map<std::string, int> fingers_;
 };
 
 // A gate contact in the contact row at x, with a poly bar that reaches every gate listed
@@ -72,6 +83,54 @@ Inverter stacked_inverter(layout::Cell& cell, Coord x0, const Parts& parts, cons
 // The fingers of one device: source, gate, drain, gate, source, ...
 layout::StripSpec fingers(layout::Polarity polarity, layout::Flavour flavour, Coord x0, const io::Device& device,
                           const std::string& source, const std::string& drain, const std::string& gate);
+
+// OUTPUT STAGE of a ternary output: a pull-up, a pull-down and two series pairs to VMID, on two strips
+// that share two gate columns, with the output's terminals between them
+struct OutputNets {
+    std::string out;
+    // Gate of the n pass device on the VMID side
+    std::string vmid_n;
+    // Gate of the n pass device on the output side and of the pull-up
+    std::string up;
+    // Gate of the pull-down and of the p pass device on the output side
+    std::string down;
+    // Gate of the p pass device on the VMID side
+    std::string vmid_p;
+    std::string mid_n;
+    std::string mid_p;
+};
+
+struct OutputStage {
+    layout::Strip n;
+    layout::Strip p;
+    // Where each gate net leaves the stage: an mcon on a met1 track
+    std::vector<std::pair<std::string, geom::Point>> exits;
+    geom::Rect out_column;
+    Coord right = 0;
+};
+
+// Draws the stage beside the VMID stub, its gate contacts and the li1 that takes each gate net out of the
+// contact row: vmid_n up to the first p track, up down to the first n track, down up to the second p
+// track and vmid_p down to the second n track. The output crosses the contact row in one li1 column, and
+// both VMID terminals are joined to the stub.
+OutputStage draw_output_stage(layout::Cell& cell, Parts& parts, const OutputNets& nets);
+
+// COLUMN-PLANNED CELLS
+
+// The inverters of one input's NTI and PTI outputs, each an n and a p device on one column; returns the
+// next free column
+int plan_inverters(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column);
+
+// One input's NTI and PTI, each pair stacked on its own columns; returns the next free column
+int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column);
+
+// Gate contacts, output bridges and routing of a column-planned cell, then its markers, frame and pins.
+// The planned strips are routed; the fixed ones are wired already and take part in markers only; exits
+// are mcons on met1 tracks that the router must reach. Inputs are pinned on their gate contact.
+void finish_cell(layout::Cell& cell, int sites, std::vector<layout::Strip>& strips,
+                 const std::vector<const layout::Strip*>& fixed,
+                 const std::vector<std::pair<std::string, geom::Point>>& exits, const std::vector<std::string>& inputs,
+                 const std::vector<layout::Pin>& outputs);
 
 // lvtn over the low-threshold gates; hvtp over the p row except around them, flush to both sides
 void draw_markers(layout::Cell& cell, Coord width, const std::vector<geom::Rect>& lvt_gates,

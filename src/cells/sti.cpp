@@ -18,19 +18,24 @@ namespace rule = tech::rule;
 
 // The cell runs left to right as: the output stage beside the VMID stub, the inverters of the NTI
 // and PTI outputs, the low-threshold column (NTI pull-down under PTI pull-up), and the long weak
-// devices of both decoders. Gate nets meet in the gate contact row; nti, pti, nti_b and pti_b run
-// on met1 tracks, two over the n row and three over the p row.
+// devices of both decoders. nti, pti, nti_b and pti_b run on met1 tracks, two over the n row and
+// three over the p row.
 layout::Cell sti(const io::Subcircuit& schematic) {
     Parts parts(schematic);
     Cell cell;
     cell.name = schematic.name;
 
-    const auto& up = parts.expect("XMup", "Y", "nti_b", "VDD");
-    const auto& down = parts.expect("XMdown", "Y", "pti_b", "VSS");
-    const auto& pass_n_out = parts.expect("XMmid_n1", "Y", "nti_b", "mid_n");
-    const auto& pass_n_mid = parts.expect("XMmid_n2", "mid_n", "pti", "VMID");
-    const auto& pass_p_out = parts.expect("XMmid_p1", "Y", "pti_b", "mid_p");
-    const auto& pass_p_mid = parts.expect("XMmid_p2", "mid_p", "nti", "VMID");
+    // OUTPUT STAGE
+    const OutputStage stage = draw_output_stage(cell, parts, {"Y", "pti", "nti_b", "pti_b", "nti", "mid_n", "mid_p"});
+    const Strip& p_out = stage.p;
+    auto exit_of = [&](const std::string& net) {
+        for (const auto& [name, point] : stage.exits)
+            if (name == net) return point.x;
+        throw std::logic_error("sti: no exit for " + net);
+    };
+    const Coord pti_contact = exit_of("pti"), nti_b_contact = exit_of("nti_b");
+    const Coord pti_b_contact = exit_of("pti_b"), nti_contact = exit_of("nti");
+
     const auto& inv_pti_n = parts.expect("XMpti_b_n", "pti_b", "pti", "VSS");
     const auto& inv_pti_p = parts.expect("XMpti_b_p", "pti_b", "pti", "VDD");
     const auto& inv_nti_n = parts.expect("XMnti_b_n", "nti_b", "nti", "VSS");
@@ -40,93 +45,14 @@ layout::Cell sti(const io::Subcircuit& schematic) {
     const auto& pti_down = parts.expect("XMpti_n", "pti", "A", "VSS");
     const auto& pti_up = parts.expect("XMpti_p", "pti", "A", "VDD");
     parts.all_taken();
-    for (const auto* single : {&up, &down, &pass_n_out, &pass_n_mid, &pass_p_out, &pass_p_mid, &inv_pti_n, &inv_pti_p,
-                               &inv_nti_n, &inv_nti_p})
-        parts.single_finger(*single);
-    parts.same_flavour({&up, &pass_p_out, &pass_p_mid}, "the output stage's p strip");
-    parts.same_flavour({&down, &pass_n_out, &pass_n_mid}, "the output stage's n strip");
+    for (const auto* single : {&inv_pti_n, &inv_pti_p, &inv_nti_n, &inv_nti_p}) parts.single_finger(*single);
     parts.same_flavour({&inv_pti_p, &inv_nti_p}, "the inverters' p devices");
     parts.same_flavour({&nti_down, &pti_up}, "the low-threshold column");
-    if (up.w != pass_p_out.w || up.w != pass_p_mid.w || down.w != pass_n_out.w || down.w != pass_n_mid.w)
-        throw std::runtime_error("sti: the output stage draws each strip at one width");
-
-    // OUTPUT STAGE
-    // Both strips share the nti_b and pti_b gate columns with the Y terminals between them, so Y
-    // crosses the contact row as one li1 column. The contacts sit in the order pti, nti_b, Y, pti_b,
-    // nti, and each gate net leaves the row by li1 where the diffusion beside it is uncontacted.
-    const Coord half_li = rule::li_1 / 2;
-    const Coord output_left = row::side_diff;
-    const Coord pti_gate_left = output_left + end_terminal;
-    const Coord pti_gate_right = pti_gate_left + pass_n_mid.l;
-    const Coord vmid_strap_right = output_left + end_terminal - rule::licon_11;
-
-    // pti leaves upward at the left side, where the p row is still empty
-    const Coord pti_contact = row::side_li1 + pad_half_li;
-    const Coord pti_bar_right = std::max(pti_contact + pad_half_poly, pti_gate_right);
-
-    // nti_b leaves downward over the uncontacted diffusion between the pass gates
-    const Coord nti_b_contact = std::max({pti_contact + contact_pitch, pti_bar_right + rule::poly_2 + pad_half_poly,
-                                          vmid_strap_right + rule::li_3 + half_li});
-    // Right edge of both nti_b gates, far enough that the Y column clears the nti_b pad
-    const Coord nti_b_right = std::max({nti_b_contact + pad_half_li + rule::li_3 - rule::licon_11,
-                                        pti_gate_right + inner_plain + pass_n_out.l,
-                                        pti_contact + half_li + rule::li_3 - (end_terminal - rule::licon_11 - rule::licon_1) +
-                                            end_terminal + up.l});
-    const Coord y_left = nti_b_right;
-    const Coord y_contact_right = y_left + rule::licon_11 + rule::licon_1;
-    const Coord pti_b_left = y_left + inner_contacted;
-
-    StripSpec output_n{Polarity::n, parts.flavour(down), output_left, down.w,
-                       {{"VMID"}, {"mid_n", false}, {"Y"}, {"VSS"}},
-                       {{"pti", pass_n_mid.l}, {"nti_b", pass_n_out.l}, {"pti_b", down.l}},
-                       {0, nti_b_right - pass_n_out.l - pti_gate_right - inner_plain, 0, 0}};
-    Strip n_out = layout::draw_strip(cell, output_n);
-
-    // pti_b leaves upward over the uncontacted diffusion between the p pass gates
-    const Coord pti_b_contact = std::max(nti_b_contact + contact_pitch, y_contact_right + rule::li_3 + pad_half_li);
-    const Coord pti_b_bar_right = std::max(pti_b_contact + pad_half_poly, pti_b_left + std::max(down.l, pass_p_out.l));
-    const Coord nti_gate_left = pti_b_bar_right + rule::poly_2;
-    const Coord p_out_left = nti_b_right - up.l - end_terminal;
-    StripSpec output_p{Polarity::p, parts.flavour(up), p_out_left, up.w,
-                       {{"VDD"}, {"Y"}, {"mid_p", false}, {"VMID"}},
-                       {{"nti_b", up.l}, {"pti_b", pass_p_out.l}, {"nti", pass_p_mid.l}},
-                       {0, 0, nti_gate_left - pti_b_left - pass_p_out.l - inner_plain, 0}};
-    Strip p_out = layout::draw_strip(cell, output_p);
-    if (n_out.terminal_x[2] != p_out.terminal_x[1]) throw std::logic_error("sti: Y terminals do not line up");
-
-    // nti leaves downward past the end of the n strip
-    const Coord nti_contact = std::max({pti_b_contact + contact_pitch, n_out.straps[3].x1 + rule::li_3 + half_li,
-                                        nti_gate_left + pad_half_poly});
-
-    band_contact(cell, "pti", pti_contact, {n_out.gates[0]});
-    band_contact(cell, "nti_b", nti_b_contact, {n_out.gates[1], p_out.gates[0]});
-    band_contact(cell, "pti_b", pti_b_contact, {n_out.gates[2], p_out.gates[1]});
-    band_contact(cell, "nti", nti_contact, {p_out.gates[2]});
-    li_drop(cell, "pti", pti_contact, track_p1);
-    li_drop(cell, "nti_b", nti_b_contact, track_n1);
-    li_drop(cell, "pti_b", pti_b_contact, track_p2);
-    li_drop(cell, "nti", nti_contact, track_n2);
-
-    const Rect y_column{n_out.straps[2].x0, n_out.straps[2].y0, n_out.straps[2].x1, p_out.straps[1].y1};
-    cell.add(Layer::li1, y_column, "Y");
-
-    // VMID: the n strap joins the stub just above its foot, the p strap by the top track
-    const Coord stub_low = row::vmid_bottom + rule::met2_5 + rule::via_1a / 2;
-    extend_strap(cell, n_out, 0, track_n1);
-    layout::mcon(cell, "VMID", n_out.terminal_x[0], track_n1);
-    layout::via1(cell, "VMID", row::vmid_x, stub_low, true);
-    cell.add(Layer::met1, {row::vmid_x - rule::via_1a / 2 - rule::via_4a, track_n1 - rule::met1_1 / 2,
-                           n_out.terminal_x[0] + rule::mcon_1 / 2 + rule::met1_5, stub_low},
-             "VMID");
-    extend_strap(cell, p_out, 3, track_p3);
-    layout::mcon(cell, "VMID", p_out.terminal_x[3], track_p3);
-    layout::via1(cell, "VMID", row::vmid_x, track_p3, false);
-    layout::wire(cell, Layer::met1, "VMID", row::vmid_x, track_p3, p_out.terminal_x[3], track_p3, rule::met1_1);
 
     // INVERTERS
     // Each gate contact sits left of its gate, over the rail terminal, clear of the output column
-    Coord inverter_left = std::max(n_out.x1(), p_out.x1()) + rule::difftap_3;
-    if (parts.flavour(up) != parts.flavour(inv_pti_p))
+    Coord inverter_left = std::max(stage.n.x1(), p_out.x1()) + rule::difftap_3;
+    if (p_out.spec.flavour != parts.flavour(inv_pti_p))
         inverter_left = std::max(inverter_left, p_out.gates.back().x1 + rule::lvtn_9 - end_terminal);
     Inverter inv_pti = stacked_inverter(cell, inverter_left, parts, inv_pti_n, inv_pti_p, "pti", "pti_b");
     const Coord inv_pti_contact = inv_pti.out_column.x0 - rule::li_3 - pad_half_li;
@@ -200,7 +126,7 @@ layout::Cell sti(const io::Subcircuit& schematic) {
     const Coord cell_right = std::max(hv_n.x1(), hv_p.x1()) + row::side_diff;
     const int sites = static_cast<int>((cell_right + row::site - 1) / row::site);
     std::vector<Rect> lvt_gates, hvt_gates, other_gates;
-    for (const Strip* s : {&n_out, &p_out, &inv_pti.n, &inv_pti.p, &inv_nti.n, &inv_nti.p, &lv_n, &lv_p, &hv_n, &hv_p}) {
+    for (const Strip* s : std::initializer_list<const Strip*>{&stage.n, &p_out, &inv_pti.n, &inv_pti.p, &inv_nti.n, &inv_nti.p, &lv_n, &lv_p, &hv_n, &hv_p}) {
         auto& list = s->spec.flavour == layout::Flavour::lvt   ? lvt_gates
                      : s->spec.flavour == layout::Flavour::hvt ? hvt_gates
                                                                : other_gates;
@@ -210,7 +136,7 @@ layout::Cell sti(const io::Subcircuit& schematic) {
 
     // PINS
     const Rect a_pad{a_contact - pad_half_li, row::gate_contact_bottom, a_contact + pad_half_li, row::gate_contact_top};
-    const Rect y_pad{y_column.x0, row::gate_contact_bottom, y_column.x1, row::gate_contact_top};
+    const Rect y_pad{stage.out_column.x0, row::gate_contact_bottom, stage.out_column.x1, row::gate_contact_top};
     cell.pins.push_back({"A", layout::PinDirection::input, layout::PinUse::signal, {{Layer::li1, a_pad}}});
     cell.pins.push_back({"Y", layout::PinDirection::output, layout::PinUse::signal, {{Layer::li1, y_pad}}});
     row::draw_frame(cell, sites, true);

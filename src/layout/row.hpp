@@ -47,10 +47,11 @@ static_assert(height + (height - p_top) - lvt_p_top >= rule::lvtn_9, "lvtn.9 acr
 inline constexpr Coord strap_bottom = rail_li_half + rule::li_3;
 inline constexpr Coord strap_top = height - rail_li_half - rule::li_3;
 
-// MET1 TRACKS inside a cell: two over the n row, three over the p row on the kit's 0.34 um pitch.
-// Each keeps met1.2 from the pads of contacts on its neighbours and on the gate contact row.
-inline constexpr Coord track_n1 = 500;
-inline constexpr Coord track_n2 = 830;
+// MET1 TRACKS inside a cell: two over the n row, three over the p row on the kit's 0.34 um pitch,
+// and one along the gate contact row. Each keeps met1.2 from the pads of contacts on its neighbours.
+// The lower n track sits high enough for a via's met2 pad to clear the VSS rail's via stacks.
+inline constexpr Coord track_n1 = 510;
+inline constexpr Coord track_n2 = 835;
 inline constexpr Coord track_p1 = 1530;
 inline constexpr Coord track_p2 = 1870;
 inline constexpr Coord track_p3 = 2210;

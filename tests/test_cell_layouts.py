@@ -4,18 +4,21 @@ import pytest
 
 SITE = 460
 HEIGHT = 2720
-PORTS = ["A", "Y", "VDD", "VSS", "VMID", "VPB", "VNB"]
+SUPPLIES = ["VDD", "VSS", "VMID", "VPB", "VNB"]
+CELLS = {"sti": ["A", "Y"], "tmin": ["A", "B", "Y"]}
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def cell(request, built_cells):
+    gds = built_cells / f"{request.param}.gds"
+    assert gds.is_file(), f"{gds} is missing; run make first"
+    return request.param, gds
 
 
 @pytest.fixture(scope="module")
-def sti(built_cells):
-    return built_cells / "sti.gds"
-
-
-@pytest.fixture(scope="module")
-def layout(sti):
+def layout(cell):
     layout = kdb.Layout()
-    layout.read(str(sti))
+    layout.read(str(cell[1]))
     return layout
 
 
@@ -25,10 +28,11 @@ def region(layout, layer, datatype):
     return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
-def test_one_top_cell_on_whole_sites(sti):
-    library = gdstk.read_gds(str(sti))
+def test_one_top_cell_on_whole_sites(cell):
+    name, gds = cell
+    library = gdstk.read_gds(str(gds))
     tops = library.top_level()
-    assert [c.name for c in tops] == ["sti"]
+    assert [c.name for c in tops] == [name]
     boundary = [p for p in tops[0].polygons if (p.layer, p.datatype) == (235, 4)]
     assert len(boundary) == 1
     (x0, y0), (x1, y1) = (tuple(round(v * 1000) for v in corner) for corner in boundary[0].bounding_box())
@@ -44,9 +48,11 @@ def test_rails_span_the_cell(layout):
         assert (rail - met1).is_empty(), (y0, y1)
 
 
-def test_every_port_is_labelled_in_the_top_cell(sti):
-    top = gdstk.read_gds(str(sti)).top_level()[0]
-    assert sorted({label.text for label in top.labels} & set(PORTS)) == sorted(PORTS)
+def test_every_port_is_labelled_in_the_top_cell(cell):
+    name, gds = cell
+    ports = CELLS[name] + SUPPLIES
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    assert sorted({label.text for label in top.labels} & set(ports)) == sorted(ports)
 
 
 def test_vmid_stub_stops_short_of_both_rails(layout):
@@ -62,8 +68,8 @@ def test_vmid_stub_stops_short_of_both_rails(layout):
     assert box.bottom == 380 and box.top == 2340
 
 
-def test_every_vertex_on_the_manufacturing_grid(sti):
-    library = gdstk.read_gds(str(sti))
+def test_every_vertex_on_the_manufacturing_grid(cell):
+    library = gdstk.read_gds(str(cell[1]))
     for polygon in library.top_level()[0].polygons:
         for x, y in polygon.points:
             for value in (x, y):

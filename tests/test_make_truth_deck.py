@@ -1,0 +1,169 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import make_truth_deck  # noqa: E402
+import ternary  # noqa: E402
+
+TWO_INPUT = ["tmin", "tha"]
+
+
+def moves(name):
+    walk = make_truth_deck.vectors(name)
+    return walk, list(zip(walk, walk[1:]))
+
+
+# WORST PREVIOUS STATE
+
+@pytest.mark.parametrize("edge, level", [(15.0, 100.0), (35.0, 0.0), (65.0, 100.0), (85.0, 0.0)])
+def test_edge_is_approached_across_its_gap(edge, level):
+    assert make_truth_deck.approach(edge) == level
+
+
+@pytest.mark.parametrize("level", [0.0, 25.0, 50.0])
+def test_approach_of_no_edge_fails(level):
+    with pytest.raises(ValueError, match="no input band edge"):
+        make_truth_deck.approach(level)
+
+
+def test_edge_state_keeps_the_other_input():
+    assert make_truth_deck.worst_previous("tmin", (50.0, 35.0)) == (50.0, 0.0)
+    assert make_truth_deck.worst_previous("tha", (15.0, 100.0)) == (100.0, 100.0)
+
+
+@pytest.mark.parametrize("function, worst", [
+    (lambda a, b: 2 if a == 0 else 1, (0.0, 50.0)),
+    (lambda a, b: 2 if a == 2 else 1, (100.0, 50.0)),
+])
+def test_widest_output_swing_in_either_order(monkeypatch, function, worst):
+    # Only one neighbour of (1, 1) moves the output, once the first in order and once the last.
+    monkeypatch.setitem(ternary.CELLS, "probe", ternary.Cell(("A", "B"), {"Y": function}))
+    assert make_truth_deck.worst_previous("probe", (50.0, 50.0)) == worst
+
+
+@pytest.mark.parametrize("state, worst", [((100.0, 50.0), (0.0, 50.0)), ((0.0, 50.0), (100.0, 50.0))])
+def test_widest_input_swing_breaks_a_tie(monkeypatch, state, worst):
+    # Every neighbour moves Y by one level. The one that moved A by two levels is first in order once, last once.
+    trits = tuple(ternary.read_input(level) for level in state)
+    monkeypatch.setitem(ternary.CELLS, "probe", ternary.Cell(("A", "B"), {"Y": lambda a, b: int((a, b) == trits)}))
+    assert make_truth_deck.worst_previous("probe", state) == worst
+
+
+@pytest.mark.parametrize("previous, state, worst", [
+    ((15.0, 100.0), (35.0, 100.0), True),
+    ((85.0, 50.0), (15.0, 50.0), True),
+    ((35.0, 50.0), (15.0, 50.0), False),
+    ((100.0, 35.0), (15.0, 50.0), False),
+    ((100.0, 85.0), (100.0, 65.0), True),
+    ((85.0, 100.0), (0.0, 100.0), True),
+    ((0.0, 100.0), (0.0, 85.0), False),
+])
+def test_start_in_the_band_of_the_worst(previous, state, worst):
+    # tmin from (2, 2) to (0, 2) is the widest swing into (0, 2), and 85% of VDD reads as 2.
+    assert make_truth_deck.settles_as_worst("tmin", previous, state) is worst
+
+
+# WALK OF TWO INPUTS
+
+@pytest.mark.parametrize("name", TWO_INPUT)
+def test_walk_reaches_every_state(name):
+    walk, _ = moves(name)
+    nominal, edges = make_truth_deck.pair_states()
+    assert len(nominal) == 9 and len(edges) == 24
+    assert set(walk) == set(nominal) | set(edges)
+    assert walk[0] == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("name", TWO_INPUT)
+def test_every_state_entered_as_from_its_worst(name):
+    _, steps = moves(name)
+    nominal, edges = make_truth_deck.pair_states()
+    for state in nominal + edges:
+        assert any(end == state and make_truth_deck.settles_as_worst(name, start, end) for start, end in steps), state
+
+
+@pytest.mark.parametrize("name", TWO_INPUT)
+def test_every_output_transition_between_nominal_states(name):
+    _, steps = moves(name)
+    done = set().union(*(make_truth_deck.transitions(name, *move) for move in steps))
+    for pin, levels in ternary.output_levels(name).items():
+        for before in levels:
+            for after in levels:
+                assert before == after or (pin, before, after) in done, (pin, before, after)
+
+
+def test_transitions_skip_band_edges():
+    assert make_truth_deck.transitions("tmin", (0.0, 100.0), (100.0, 100.0)) == {("Y", 0, 2)}
+    assert make_truth_deck.transitions("tmin", (0.0, 100.0), (85.0, 100.0)) == set()
+
+
+@pytest.mark.parametrize("name", TWO_INPUT)
+def test_walk_length(name):
+    # Each step costs one step length of simulation, so the run time rests on this count.
+    assert len(make_truth_deck.vectors(name)) <= 50
+
+
+def test_walk_that_cannot_finish_fails(monkeypatch):
+    monkeypatch.setattr(make_truth_deck, "transitions", lambda name, start, end: set())
+    with pytest.raises(RuntimeError, match="has not covered every state"):
+        make_truth_deck.vectors("tmin")
+
+
+def test_three_inputs_have_no_vectors(monkeypatch):
+    monkeypatch.setitem(ternary.CELLS, "probe", ternary.Cell(("A", "B", "C"), {"Y": lambda a, b, c: a}))
+    with pytest.raises(ValueError, match="one or two only"):
+        make_truth_deck.vectors("probe")
+
+
+# DECKS
+
+@pytest.mark.parametrize("name", ["sti", *TWO_INPUT])
+def test_committed_deck_is_the_generated_one(name):
+    deck = (ROOT / "benches" / f"{name}_truth.sp").read_text()
+    assert deck == make_truth_deck.deck(name)
+    assert deck.startswith(f"* {name}_truth: generated by benches/make_truth_deck.py")
+
+
+def test_half_adder_deck():
+    deck = make_truth_deck.deck("tha")
+    steps = len(make_truth_deck.vectors("tha"))
+    length = make_truth_deck.step_ns("tha")
+    assert re.search(r"(?m)^xdut a b s c vdd vss vmid vdd vss tha$", deck)
+    loads = re.findall(r"(?m)^xload\d (\w+) \w+ vdd vss vmid vdd vss (\w+)$", deck)
+    assert loads == [("s", "sti"), ("s", "sti"), ("c", "sti"), ("c", "sti")]
+    for pin in "absc":
+        assert len(re.findall(rf"(?m)^meas tran {pin}_\d+ find v\({pin}\) at=", deck)) == steps
+    assert f"at={steps * length}n" in deck
+    assert re.search(r"(?m)^tran \S+ \S+ 0 20p$", deck)
+
+
+def test_sources_follow_the_walk():
+    deck = make_truth_deck.deck("tmin")
+    walk = make_truth_deck.vectors("tmin")
+    length = make_truth_deck.step_ns("tmin")
+    for position, pin in enumerate("AB"):
+        source = re.search(rf"(?ms)^V{pin} {pin.lower()} 0 pwl\((.*?)^\+ \)", deck)[1]
+        points = re.findall(r"(\S+) \{(\S+)\*vdd\}", source)
+        held = [float(level) * 100 for time, level in points[0::2]]
+        assert held == [step[position] for step in walk]
+        assert points[-1][0] == f"{(len(walk) - 1) * length + make_truth_deck.RAMP_PS / 1000:g}n"
+
+
+def test_cell_without_step_length_fails(monkeypatch):
+    monkeypatch.delitem(make_truth_deck.STEP_NS, "tha")
+    with pytest.raises(ValueError, match="no step length"):
+        make_truth_deck.deck("tha")
+
+
+def test_unknown_cell_exits_with_a_message(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "make_truth_deck.py"), "nocell",
+                           "--out", str(tmp_path / "nocell.sp")], capture_output=True, text=True)
+    assert done.returncode != 0 and "nocell" in done.stderr
+    assert not list(tmp_path.iterdir())

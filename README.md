@@ -9,6 +9,8 @@ The generator is one C++17 program, `optern`. It reads each cell's schematic fro
 | cell | function | status |
 |---|---|---|
 | sti | Y = 2 - A | drawn and signed off in its drawn checks and benches |
+| tmin | Y = min(A, B) | drawn and signed off in its drawn checks and benches |
+| tha | S = (A + B) mod 3, C = floor((A + B) / 3) | schematic and truth bench only; the layout does not route yet |
 
 Every other cell, slice, view and flow of the specification is still to come; `signoff/pending` lists each with its reason.
 
@@ -25,14 +27,14 @@ The project needs a machine with the sky130A kit under `PDK_ROOT`, ngspice, Magi
 
 | path | contents |
 |---|---|
-| src/ | the generator: geom, tech (layer map, generated rule table), io (GDS, .mag, LEF, CDL), layout (row template, device strips, wiring), check (the rule guard), cells |
-| tools/ | the rule table generator, the size check, the stage timer |
+| src/ | the generator: geom, tech (layer map, generated rule table), io (GDS, .mag, LEF, CDL), layout (row template, device strips, column placement, wiring, the cell router), check (the rule guard), cells |
+| tools/ | the rule table generator, the size check, the stage timer, the audit of printed truth tables |
 | cells/ | schematics, the source of every device size |
 | benches/ | ngspice decks run by signoff, their generator and post-processing, the truth tables |
 | verilog/ | the library's Verilog model, two bits per trit |
 | lef/ | committed LEF views, equal to the rebuilt ones |
 | signoff/ | optern.toml, the locked limits and the pending list |
-| tests/ | pytest; tests/cases holds inputs the project wrote |
+| tests/ | pytest; tests/cases holds inputs the project wrote, tests/fixtures files taken from elsewhere |
 | doc/ | engineering notes |
 
 ## Commands

@@ -2,14 +2,33 @@
 
 The library holds the ternary cells of the architecture plan (section Cells), drawn one at a time
 through the same path: schematic, generated layout, extraction, a truth bench that signoff runs at tt
-and ss, and every drawn check. STI is drawn; the rest are rows of `signoff/pending`.
+and ss, and every drawn check. STI and TMIN are drawn. THA has its schematic and truth bench, and
+its layout is still open. The rest are rows of `signoff/pending`.
+
+| cell | function | sites | area (um2) | note |
+|---|---|---|---|---|
+| STI | Y = 2 - A | 26 | 32.53 | doc/sti.md |
+| TMIN | Y = min(A, B) | 54 | 67.57 | doc/tmin.md |
+| THA | S = (A + B) mod 3, C = floor((A + B) / 3) | not drawn | | doc/tha.md |
+
+The areas are the figures of `signoff run signoff/optern.toml` in the `make check` of the commit that
+adds this table.
+
+## Truth tables
+
+`benches/ternary.py` derives the truth table of every function of the library from its definition (STI
+as 2 - x, min, max, the sum and carry of the half adder, NTI, PTI and the multiplexer). The truth
+benches, the Verilog tests and the audit of printed tables all read it. `tools/published_tables.py`
+reads the truth tables printed in the four reference documents into `tests/fixtures/published/`, and a
+test compares each with the derived table. Every row that disagrees, and every table whose function
+its document leaves undefined, is a `published:` row of `signoff/pending`. The half adder of
+Applications of XOR Gate Using Ternary Logic (Table 5) disagrees at 1+1, 1+2, 2+1 and 2+2.
 
 ## Cells to come
 
 | cell | function | rule it must keep |
 |---|---|---|
-| TMIN, TMAX | min and max of A and B | decoders of both inputs, networks to VSS, VMID and VDD |
-| THA | sum and carry of A and B | the carry takes only 0 and 1, a reduced-swing output with the same band table |
+| TMAX | max of A and B | decoders of both inputs, networks to VSS, VMID and VDD |
 | TDFFRS | edge flip-flop, SET_B and RESET_B active low, reset wins | too wide to be served by taps beside it, so well and substrate taps go inside, shown as VPB-VDD and VNB-VSS ties in its schematic; storage nodes labelled in the top cell |
 | TLATCH | D-latch, open while CLK is high | storage nodes labelled in the top cell |
 | TGATE | Y follows A while EN is high | two STIs in series ahead of the gate, so a band-edge input leaves in the output band; A is an input and Y an output |

@@ -38,3 +38,20 @@ writes from the drc section of the kit's Magic tech file, keeping each rule's de
 from the same file's GDS output style, and the threshold markers' growth and bridging from its LVTN and
 HVTP rules. Before a view is written, the generator checks width, spacing, enclosure and area on the
 layers it draws; a cell that fails is not written and the message names the rule and the place.
+
+## Placement and routing inside a cell
+
+STI's layout is drawn device by device. Larger cells reuse its output stage and place the rest by
+column:
+
+- A cell lists its diffusion strips, each a run of terminals and gates, and gives every gate a column.
+  Gates in one column line up in the n and p rows and carry one net, so they share one gate contact.
+- The columns are placed left to right as close as the diffusion, the gate contact pitch and the
+  flavour spacings (lvtn.3a, lvtn.9, hvtp.4, also across the rows) allow. A column where an n and a p
+  terminal of one net cross the contact row gets room for the li1 between them.
+- The router then joins each net over six met1 tracks (two over the n row, one along the gate contact
+  row, three over the p row) and met2 between them. A pin is reached by lengthening its li1 strap, by
+  li1 from a gate contact, or by an mcon on the contact.
+- Nets are routed one at a time by the cheapest path. Where no clean path exists, nets may share room
+  for a while, at a price that grows with each pass and where sharing happened before, until none
+  does. After 60 passes the cell is given up and the message names the nets that still share.

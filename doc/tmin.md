@@ -1,0 +1,83 @@
+# TMIN, the ternary minimum
+
+Y = min(A, B). Each input has STI's decoder, an NTI and a PTI. Two binary gates turn the four decodes
+into the two conditions that fix Y at a rail: zero (Y = 0, either input is 0) and two (Y = 2, both
+inputs are 2). The output stage is STI's: a pfet to VDD, an nfet to VSS and two series pairs to VMID,
+with one device or one pair in each network.
+
+| net | meaning | gate |
+|---|---|---|
+| nti_A, nti_B | input is 0 | NTI of the input |
+| pti_A, pti_B | input is not 2 | PTI of the input |
+| zero_b | neither input is 0 | NOR of nti_A and nti_B |
+| zero | Y = 0 | inverter of zero_b |
+| two | both inputs are 2 | NOR of pti_A and pti_B |
+| two_b | Y is not 2 | inverter of two |
+
+| Y | pulled by |
+|---|---|
+| 0 | nfet gated by zero, to VSS |
+| 1 | nfets gated by two_b and zero_b, and pfets gated by zero and two, to VMID |
+| 2 | pfet gated by two_b, to VDD |
+
+This is the general structure of Appendix A.2 of the ternary TLG paper: decoders of each input, then
+networks to VSS, VMID and VDD. We form the two conditions once in binary gates instead of in series
+chains of decodes inside each network, so that the output stage and its drawing are STI's, shared in
+`draw_output_stage`.
+
+## Ports
+
+| port | kind | level |
+|---|---|---|
+| A, B | input | trit |
+| Y | output | trit |
+| VDD, VSS | supply | rails |
+| VMID | supply | VDD/2, met2 stub |
+| VPB, VNB | bodies | nwell, substrate |
+
+## Devices
+
+| device | model | w / l (um) | fingers |
+|---|---|---|---|
+| decoders | as STI | as STI | as STI |
+| NOR pull-downs | nfet_01v8 | 0.42 / 0.15 | 1 |
+| NOR pull-ups, in series | pfet_01v8_hvt | 1.0 / 0.15 | 1 |
+| inverters | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 |
+| output stage | as STI | as STI | 1 |
+
+The decoders keep STI's sizes, so their switching points are STI's: at DC a gate draws no current
+from the decode it loads, and `sti_dc` holds for them. Every size was simulated at tt and ss by
+`tools/check_sizes.py` before it was drawn.
+
+## Layout
+
+The cell is 54 sites, 24.84 by 2.72 um. From the left: the output stage beside the VMID stub, the
+inverters of zero_b and two, B's decoder, the two NOR gates, and A's decoder. The NOR gates sit
+between the decoders so that neither decoder's outputs cross the other.
+
+- The output stage is drawn by the same code as STI's.
+- The rest is placed by column: gates of one net in the n and p rows share a column and one gate
+  contact, and each column keeps the flavour spacings (lvtn.3a, lvtn.9, hvtp.4) to its neighbours.
+- The cell's router joins every net over six met1 tracks and met2, as described in Views.
+
+## Results
+
+Measured by `signoff run signoff/optern.toml` (the `make check` of the commit that adds this note), on
+the netlist that `signoff extract` writes from the layout.
+
+| figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
+|---|---|---|---|
+| highest output meant as 0, % of VDD | 0.0002 | 0.0010 | 5 |
+| largest distance from VMID, % of VDD | 0.0017 | 0.0129 | 5 |
+| lowest output meant as 2, % of VDD | 99.9995 | 99.9977 | 95 |
+| truth errors (50 steps) | 0 | 0 | 0 |
+| current from VDD, both inputs at VMID, uA | 2.825 | 1.359 | none |
+| current out of VMID, both inputs at VMID, uA | -0.0013 | -0.0038 | none, never a credit |
+
+The cell's area is 67.57 um2. Both decoders conduct with their input at VMID, so the static current
+is twice STI's.
+
+## Open
+
+- Liberty, arcs and a datasheet wait for the characteriser.
+- signoff's logic check cannot drive a three-level pin, so `tmin_truth` stands in (a 'tool:' row).
