@@ -42,6 +42,9 @@ XMsum_up_two_zero_pti_A S pti_A sum_up_two_zero_first VPB sky130_fd_pr__pfet_01v
 XMsum_up_two_zero_nti_b_B sum_up_two_zero_first nti_b_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * SUM TO VMID, A B = 0 1, 1 0, 2 2
+* The p chains for 0 1 and 1 0 take two fingers. They carry S down from 2 when an input leaves 1 for 0,
+* while the slowly rising nti gate still holds the A = B = 1 pull-up on; with one finger S took 35 ns at
+* ss to settle within 0.1% of VDD, longer than a truth-bench step.
 XMsum_mid_n_zero_one_nti_A S nti_A sum_mid_n_zero_one_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMsum_mid_n_zero_one_nti_b_B sum_mid_n_zero_one_first nti_b_B sum_mid_n_zero_one_second VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMsum_mid_n_zero_one_pti_B sum_mid_n_zero_one_second pti_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
@@ -50,12 +53,12 @@ XMsum_mid_n_one_zero_nti_b_A sum_mid_n_one_zero_first nti_b_A sum_mid_n_one_zero
 XMsum_mid_n_one_zero_pti_A sum_mid_n_one_zero_second pti_A VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMsum_mid_n_two_two_pti_b_A S pti_b_A sum_mid_n_two_two_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMsum_mid_n_two_two_pti_b_B sum_mid_n_two_two_first pti_b_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_p_zero_one_nti_b_A S nti_b_A sum_mid_p_zero_one_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_mid_p_zero_one_nti_B sum_mid_p_zero_one_first nti_B sum_mid_p_zero_one_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_mid_p_zero_one_pti_b_B sum_mid_p_zero_one_second pti_b_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_mid_p_one_zero_nti_b_B S nti_b_B sum_mid_p_one_zero_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_mid_p_one_zero_nti_A sum_mid_p_one_zero_first nti_A sum_mid_p_one_zero_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_mid_p_one_zero_pti_b_A sum_mid_p_one_zero_second pti_b_A VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_mid_p_zero_one_nti_b_A S nti_b_A sum_mid_p_zero_one_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
+XMsum_mid_p_zero_one_nti_B sum_mid_p_zero_one_first nti_B sum_mid_p_zero_one_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
+XMsum_mid_p_zero_one_pti_b_B sum_mid_p_zero_one_second pti_b_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
+XMsum_mid_p_one_zero_nti_b_B S nti_b_B sum_mid_p_one_zero_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
+XMsum_mid_p_one_zero_nti_A sum_mid_p_one_zero_first nti_A sum_mid_p_one_zero_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
+XMsum_mid_p_one_zero_pti_b_A sum_mid_p_one_zero_second pti_b_A VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
 XMsum_mid_p_two_two_pti_A S pti_A sum_mid_p_two_two_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 XMsum_mid_p_two_two_pti_B sum_mid_p_two_two_first pti_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 

@@ -1,0 +1,23 @@
+tha static current with both inputs at VMID
+
+* SUPPLIES
+vvdd vdd_source 0 {vdd}
+vvdd_sense vdd_source vdd 0
+hvdd vdd_ua 0 vvdd_sense 1e6
+vvmid vmid_source 0 {vdd/2}
+vvmid_sense vmid_source vmid 0
+hvmid vmid_ua 0 vvmid_sense 1e6
+
+* INPUTS
+* Both inputs step together through the three nominal levels, in percent of VDD.
+vpct pct 0 0
+ea a 0 pct 0 {vdd/100}
+eb b 0 pct 0 {vdd/100}
+
+xdut a b s c vdd 0 vmid vdd 0 tha
+
+* MEASUREMENTS
+.dc vpct 0 100 50
+.meas dc vdd_current_ua find v(vdd_ua) at=50
+.meas dc vmid_current_ua find v(vmid_ua) at=50
+.end

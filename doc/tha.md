@@ -47,19 +47,26 @@ C into `low_max_pct` and `mid_dev_pct`.
 | decode inverters | nfet_01v8, pfet_01v8_lvt | 0.65 / 0.15, 0.65 / 0.35 | 1 |
 | chains, n side | nfet_01v8 | 0.65 / 0.15 | 1 |
 | chains, p side | pfet_01v8_lvt | 0.65 / 0.35 | 1 |
+| p chains to VMID for 0 1 and 1 0 | pfet_01v8_lvt | 0.65 / 0.35 | 2 |
 
+The two p chains to VMID for 0 1 and 1 0 take two fingers. They pull S down from 2 when an input
+leaves 1 for 0, against the A = B = 1 pull-up, which holds on until the weak NTI pull-up has raised
+its gate. With one finger S took about 35 ns at ss to settle within 0.1% of VDD, longer than a step of
+`tha_truth`. More fingers elsewhere only load the weak NTI and PTI outputs further.
 ## Results on the schematic
 
-The layout is not drawn yet, so signoff has no extracted netlist to judge. We ran the truth bench on
-the schematic with `signoff sim signoff/optern.toml tha_truth --corner tt --schematic` and the same at
-ss, in a copy of the project that lists THA as a cell; this is no sign-off.
+The layout is not drawn yet, so signoff has no extracted netlist to judge. We ran the benches on the
+schematic with `signoff sim signoff/optern.toml tha_truth --corner tt --schematic`, the same for
+`tha_dc`, and both again at ss, in a copy of the project that lists THA as a cell. This is no sign-off.
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
 |---|---|---|---|
-| highest output meant as 0, % of VDD | 0.0017 | 0.0068 | 5 |
-| largest distance from VMID, % of VDD | 0.018 | 0.304 | 5 |
-| lowest output meant as 2, % of VDD | 99.980 | 99.949 | 95 |
+| highest output meant as 0, % of VDD | 0.0021 | 0.0080 | 5 |
+| largest distance from VMID, % of VDD | 0.012 | 0.056 | 5 |
+| lowest output meant as 2, % of VDD | 99.976 | 99.931 | 95 |
 | truth errors (48 steps) | 0 | 0 | 0 |
+| current from VDD, both inputs at VMID, uA | 2.835 | 1.387 | none |
+| current out of VMID, both inputs at VMID, uA | -0.0056 | -0.0157 | none, never a credit |
 
 ## Layout
 
