@@ -20,4 +20,8 @@ xdut a b s c vdd 0 vmid vdd 0 tha
 .dc vpct 0 100 50
 .meas dc vdd_current_ua find v(vdd_ua) at=50
 .meas dc vmid_current_ua find v(vmid_ua) at=50
+
+* The figure below rests on both measurements, so one that finds nothing voids the whole run
+* instead of leaving a figure out. Current pushed back into VMID is never counted as a credit.
+.meas dc static_power_uw param='vdd*vdd_current_ua+vdd/2*max(vmid_current_ua, 0)'
 .end

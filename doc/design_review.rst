@@ -109,7 +109,7 @@ Second review
      - high
      - Time each transition at its last crossing of the midpoint next to the final level, in the
        characteriser and the plain decks alike.
-     - bench ``sti_pause`` under stretch rows sti_rise_late and sti_fall_late records the gap; the
+     - bench ``sti_pause`` under rows sti_rise_late and sti_fall_late records the gap; the
        characteriser is not built, pending ``library:char:delay_thresholds``
    * - 2
      - The array's truth bench would run only the 20 comparison increments at nominal levels, so most of

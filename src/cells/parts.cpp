@@ -61,13 +61,6 @@ int Parts::fingers(const std::string& terminal, const std::string& gate, const s
     throw std::runtime_error(schematic_.name + ": no device between " + terminal + " and " + other + " on " + gate);
 }
 
-geom::Coord Parts::length(const std::string& gate, const std::string& terminal, const std::string& other) const {
-    for (const auto& d : schematic_.devices)
-        if (d.nets[1] == gate && ((d.nets[0] == terminal && d.nets[2] == other) || (d.nets[0] == other && d.nets[2] == terminal)))
-            return d.l;
-    throw std::runtime_error(schematic_.name + ": no device between " + terminal + " and " + other + " on " + gate);
-}
-
 layout::StripSpec Parts::strip(Polarity polarity, const std::vector<layout::Terminal>& terminals,
                                const std::vector<std::string>& gates) {
     if (terminals.size() != gates.size() + 1) throw std::logic_error("a strip needs one more terminal than gates");
@@ -264,17 +257,6 @@ OutputStage draw_output_stage(Cell& cell, Parts& parts, const OutputNets& nets) 
 }
 
 // COLUMN-PLANNED CELLS
-int plan_inverters(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column) {
-    for (const std::string decode : {"nti_", "pti_"}) {
-        const std::string in = decode + input;
-        const std::string out = decode + "b_" + input;
-        plan.add(parts.strip(Polarity::n, {{"VSS"}, {out}}, {in}), {column});
-        plan.add(parts.strip(Polarity::p, {{"VDD"}, {out}}, {in}), {column});
-        ++column;
-    }
-    return column;
-}
-
 int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column) {
     const std::string nti = "nti_" + input, pti = "pti_" + input;
     // Fingers of one device on consecutive columns from the given one

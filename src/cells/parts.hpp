@@ -38,9 +38,8 @@ public:
     const io::Device& expect(const std::string& name, const std::string& drain, const std::string& gate,
                              const std::string& source);
     void single_finger(const io::Device& device) const;
-    // Fingers and gate length of the device between two nets on a gate, whichever of the two is its drain
+    // Fingers of the device between two nets on a gate, whichever of the two is its drain
     int fingers(const std::string& terminal, const std::string& gate, const std::string& other) const;
-    geom::Coord length(const std::string& gate, const std::string& terminal, const std::string& other) const;
     // A strip through the schematic: the gate between two terminals takes one finger of the one device
     // that the schematic puts there, and the strip takes its width and flavour from those devices
     layout::StripSpec strip(layout::Polarity polarity, const std::vector<layout::Terminal>& terminals,
@@ -116,10 +115,6 @@ struct OutputStage {
 OutputStage draw_output_stage(layout::Cell& cell, Parts& parts, const OutputNets& nets);
 
 // COLUMN-PLANNED CELLS
-
-// The inverters of one input's NTI and PTI outputs, each an n and a p device on one column; returns the
-// next free column
-int plan_inverters(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column);
 
 // One input's NTI and PTI, each pair stacked on its own columns; returns the next free column
 int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column);

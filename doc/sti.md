@@ -66,7 +66,7 @@ the netlist that `signoff extract` writes from the layout.
 |---|---|---|---|
 | NTI switching point, % of VDD | 28.60 | 29.36 | 15 to 35 |
 | PTI switching point, % of VDD | 74.82 | 75.88 | 65 to 85 |
-| current from VDD, A at VMID, uA | 1.413 | 0.681 | none |
+| current from VDD, A at VMID, uA | 1.413 | 0.681 | above 0, a measured value |
 | current out of VMID, A at VMID, uA | -0.0013 | -0.0038 | none, never a credit |
 | highest output meant as 0, % of VDD | 0.0002 | 0.0010 | 5 |
 | largest distance from VMID, % of VDD | 0.0022 | 0.0145 | 5 |

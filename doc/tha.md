@@ -51,8 +51,9 @@ C into `low_max_pct` and `mid_dev_pct`.
 
 The two p chains to VMID for 0 1 and 1 0 take two fingers. They pull S down from 2 when an input
 leaves 1 for 0, against the A = B = 1 pull-up, which holds on until the weak NTI pull-up has raised
-its gate. With one finger S took about 35 ns at ss to settle within 0.1% of VDD, longer than a step of
-`tha_truth`. More fingers elsewhere only load the weak NTI and PTI outputs further.
+its gate. In sizing runs on the schematic at ss, which are not kept, S took about 35 ns to settle within
+0.1% of VDD with one finger, longer than a step of `tha_truth`, and about 25 ns with two. More fingers
+elsewhere only loaded the weak NTI and PTI outputs further.
 ## Results on the schematic
 
 The layout is not drawn yet, so signoff has no extracted netlist to judge. We ran the benches on the

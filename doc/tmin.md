@@ -76,7 +76,7 @@ the netlist that `signoff extract` writes from the layout.
 | largest distance from VMID, % of VDD | 0.0017 | 0.0129 | 5 |
 | lowest output meant as 2, % of VDD | 99.9995 | 99.9977 | 95 |
 | truth errors (50 steps) | 0 | 0 | 0 |
-| current from VDD, both inputs at VMID, uA | 2.825 | 1.359 | none |
+| current from VDD, both inputs at VMID, uA | 2.825 | 1.359 | above 0, a measured value |
 | current out of VMID, both inputs at VMID, uA | -0.0013 | -0.0038 | none, never a credit |
 
 The cell's area is 67.57 um2. Both decoders conduct with their input at VMID, so the static current
