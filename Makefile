@@ -1,7 +1,8 @@
 BUILD := build
 OPTERN := $(BUILD)/cmake/optern
 CELLS := sti tmin
-PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
 JOBS ?= 2
 STAGE := tools/stage.sh
 
@@ -9,9 +10,23 @@ GENERATOR_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h
 VIEWS := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).gds)
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 
-.PHONY: all generator cells extract lef check signoff test clean
+.PHONY: all generator cells extract lef venv check signoff test clean
 
 all: cells extract
+
+# PYTHON PACKAGES
+# The copy of requirements.txt is written only once pip has installed every pin, so a failed
+# install is tried again. A PYTHON given on the command line brings its own packages.
+INSTALLED := $(VENV)/requirements.txt
+PYTHON_SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),venv)
+
+venv:
+	@$(STAGE) venv "$$(grep -c . requirements.txt) pip packages" $(MAKE) --no-print-directory $(INSTALLED)
+
+$(INSTALLED): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	cp requirements.txt $@
 
 # GENERATOR
 generator:
@@ -23,7 +38,7 @@ $(OPTERN): $(GENERATOR_SOURCES)
 
 # Every device size of every schematic is simulated at each corner before anything is drawn
 $(BUILD)/sizes.tsv: tools/check_sizes.py $(wildcard cells/*.cdl)
-	OMP_NUM_THREADS=1 $(PYTHON) tools/check_sizes.py --out $@
+	OMP_NUM_THREADS=1 python3 tools/check_sizes.py --out $@
 
 # CELLS
 cells: generator
@@ -49,7 +64,7 @@ check: all signoff test
 signoff: all
 	@$(STAGE) signoff "1 run of signoff/optern.toml" signoff run signoff/optern.toml
 
-test: all
+test: all $(PYTHON_SETUP)
 	@$(STAGE) pytest "the tests under tests/" env OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 clean:

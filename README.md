@@ -21,7 +21,9 @@ The project needs a machine with the sky130A kit under `PDK_ROOT`, ngspice, Magi
     make            # builds the library into build/: generator, size table, views, extracted netlists
     make check      # the same, then `signoff run signoff/optern.toml` and the pytest suite
 
-`.ci/run` installs the apt and pip packages the project uses (libboost-dev, cmake, python3-venv, and pytest, gdstk and klayout in a venv under build/), runs `make check` and prints `signoff/pending`. Every package the specification names is served by Debian or PyPI here, so nothing stands in for one.
+The tests run in `build/venv`, which make creates once with the pins of `requirements.txt` (pytest, gdstk, klayout and matplotlib, with numpy as they need it) and makes again only when that file changes. `make test PYTHON=...` runs them with another interpreter instead, which then brings its own packages.
+
+`.ci/run` installs the apt packages the project uses (libboost-dev, cmake, g++, make and python3-venv), runs `make check` and prints `signoff/pending`. Every package the specification names is served by Debian or PyPI here, so nothing stands in for one.
 
 ## Layout of the repository
 
