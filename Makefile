@@ -4,13 +4,14 @@ CELLS := sti tmin
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 JOBS ?= 2
+PREFIX ?= /usr/local
 STAGE := tools/stage.sh
 
 GENERATOR_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.hpp' -o -name '*.inc')
 VIEWS := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).gds)
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 
-.PHONY: all generator cells extract lef venv check signoff test clean
+.PHONY: all generator cells extract lef venv check signoff test install clean
 
 all: cells extract
 
@@ -66,6 +67,11 @@ signoff: all
 
 test: all $(PYTHON_SETUP)
 	@$(STAGE) pytest "the tests under tests/" env OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+
+# INSTALL
+install: generator
+	install -d $(DESTDIR)$(PREFIX)/bin
+	install -m 755 $(OPTERN) $(DESTDIR)$(PREFIX)/bin/optern
 
 clean:
 	rm -rf $(BUILD)

@@ -20,6 +20,7 @@ The project needs a machine with the sky130A kit under `PDK_ROOT`, ngspice, Magi
 
     make            # builds the library into build/: generator, size table, views, extracted netlists
     make check      # the same, then `signoff run signoff/optern.toml` and the pytest suite
+    make install    # copies the generator to PREFIX/bin/optern, PREFIX being /usr/local unless given
 
 The tests run in `build/venv`, which make creates once with the pins of `requirements.txt` (pytest, gdstk, klayout and matplotlib, with numpy as they need it) and makes again only when that file changes. `make test PYTHON=...` runs them with another interpreter instead, which then brings its own packages.
 
@@ -40,6 +41,8 @@ The tests run in `build/venv`, which make creates once with the pins of `require
 | doc/ | engineering notes |
 
 ## Commands
+
+`make` leaves the generator at `build/cmake/optern` and puts nothing on the path. Call it there, or run `make install` (or `make install PREFIX=$HOME/.local`) and call `optern`. It reads schematics from `cells/` and the size table from `build/sizes.tsv` relative to the working folder, so run it from the repository's root or give `--cells` and `--sizes`.
 
     optern cell NAME --out DIR [--cells DIR] [--sizes FILE]
     optern shapes FILE --out DIR
