@@ -38,6 +38,7 @@ The tests run in `build/venv`, which make creates once with the pins of `require
 | lef/ | committed LEF views, equal to the rebuilt ones |
 | signoff/ | optern.toml, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project wrote, tests/fixtures files taken from elsewhere |
+| requirements.txt | the pinned Python packages of the test venv |
 | doc/ | engineering notes |
 
 ## Commands
