@@ -37,6 +37,12 @@ def measured(output, name):
     return float(found.group(1))
 
 
+def measured_each(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    assert found, f"{name} missing from the run"
+    return [float(value) for value in found]
+
+
 def bench_body(path):
     # The bench without its title line and final .end, as signoff would run it
     lines = (ROOT / path).read_text().splitlines()
@@ -69,12 +75,20 @@ def test_switching_points_and_current_against_operating_points(sti_dc, tmp_path)
                 return p0 + (p1 - p0) * (a[column] - vdd / 2) / (a[column] - b[column])
         raise AssertionError("no crossing")
 
-    assert crossing(0) == pytest.approx(measured(sti_dc, "nti_switch_pct"), abs=0.3)
-    assert crossing(1) == pytest.approx(measured(sti_dc, "pti_switch_pct"), abs=0.3)
-    at_mid = dict((p, row) for p, *row in table)[50.0]
-    # ngspice gives a source's current flowing into its positive node, so out of VDD is its negative
-    assert -at_mid[2] * 1e6 == pytest.approx(measured(sti_dc, "vdd_current_ua"), rel=0.02)
-    assert measured(sti_dc, "vdd_current_ua") > 0
+    # The schematic has no hysteresis, so both sweeps must find the crossing of the operating points
+    for name, column in (("nti_switch_pct", 0), ("pti_switch_pct", 1)):
+        values = measured_each(sti_dc, name)
+        assert len(values) == 2, name
+        for value in values:
+            assert crossing(column) == pytest.approx(value, abs=0.3), name
+
+    # ngspice gives a source's current flowing into its positive node, so out of a supply is its negative
+    rows = dict((p, row) for p, *row in table)
+    for pct in (0, 15, 35, 50, 65, 85, 100):
+        vdd_ua, vmid_ua = (-current * 1e6 for current in rows[float(pct)][2:])
+        assert vdd_ua == pytest.approx(measured(sti_dc, f"vdd_current_a{pct}_ua"), rel=0.02, abs=1e-5), pct
+        assert vmid_ua == pytest.approx(measured(sti_dc, f"vmid_current_a{pct}_ua"), rel=0.02, abs=1e-5), pct
+        assert measured(sti_dc, f"vdd_current_a{pct}_ua") > 0, pct
 
 
 def test_pause_against_the_raw_waveform(tmp_path):
