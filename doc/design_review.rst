@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before design work began, and a second set of cases came later from a reading of
-the plan and the specification. This table follows each finding into the project: what fails, how
-badly, what we changed, and the test or run that covers it here. Where the part it concerns is not built
-yet, the last column names the row of ``signoff/pending`` that keeps it open.
+the plan and the specification. The plan was then revised, for half-rail decoders and two-row cells
+among other things, and reviewed once more. These tables follow each finding into the project: what
+fails, how badly, what we changed, and the test or run that covers it here. Where the part it concerns
+is not built yet, the last column names the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -129,12 +130,64 @@ Second review
      - A tapless TDFFRS is wider than the 15 um that taps beside it can serve. Our STI alone is 11.96 um,
        so a flip-flop of four STIs is far wider.
      - high
-     - Well and substrate taps inside every cell too wide to be served from its sides, shown as VPB-VDD
-       and VNB-VSS ties in its schematic.
-     - not built; pending ``library:cell:tdffrs``
+     - Well and substrate taps inside every cell too wide to be served from its sides, now superseded
+       by finding 11 below. Every cell is tapless and at most 59 sites wide, and TAP columns at most 60
+       sites apart serve it.
+     - ``tests/test_cell_widths.py``; TDFFRS is not built, pending ``library:cell:tdffrs``
    * - 5
      - A bare transmission gate passes a band-edge input unchanged, so its output leaves the output band.
      - high
      - Two STIs in series ahead of the gate, with A an input and Y an output, and the band-edge inputs
        kept in the bench.
      - not built; pending ``library:cell:tgate``
+
+Review of the revised plan
+--------------------------
+
+The findings keep the reviewer's numbers, which follow on from those of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - OpenROAD's tapcell, at the distance of 14 that the sky130hd platform uses, staggers its taps from
+       row to row, at x 18.86, 46.46 and 74.06 um in one row and 32.66, 60.26 and 87.86 um in the next.
+       The widest span free in both rows of a pair is then 13.34 um (29 sites). A two-row THA wider than
+       that, or any cell over 28 um with taps inside, finds no legal place and detailed placement fails.
+       A schematic with taps inside could also tie VPB to VDD only through an ideal element, which lvs
+       refuses.
+     - high
+     - Every cell is tapless and at most 59 sites (27.14 um) wide. The slice tiler and the block script
+       place TAP columns at the same x in every row, at most 60 sites apart, before placement.
+     - ``tests/test_cell_widths.py`` reads the prBoundary of every cell built into build/cells and
+       refuses one wider than 59 sites. The routed check of tcount with a two-row THA and TDFFRS is not
+       built, pending ``library:block:tcount``
+   * - 12
+     - With A falling from 2 to 0 at a 20 ps slew, STI's Y runs from 0 to 2 through the level-1 band
+       without stopping. If every 0-2 output counts as passing a third level, that arc is timed at
+       3VDD/4 instead of VDD/2. The two differ by about 0.42 of the output's 20 to 80% slew, some 42 ps
+       at a 100 ps slew, so a characteriser and a plain deck that read the rule differently disagree by
+       far more than 5% or 2 ps. Half-rail decoders may pause Y at VMID at ss and not at tt, and the
+       arc would then change threshold between corners.
+     - medium
+     - One definition for both. An output passes a third level when it stays inside that level's output
+       band for longer than its own 20 to 80% slew, or when it reverses. Only such arcs are timed at the
+       midpoint next to the final level. Every other 0-2 arc is timed at VDD/2, and every arc at its
+       last crossing.
+     - pytest cases of each kind of waveform in ``tests/test_energy_waveforms.py``, and the plain arc
+       decks when built (pending ``library:char:delay_thresholds``)
+   * - 13
+     - With half-rail decoders, a model load took 8.5 to 9 s and a 10 ns transient at ss took 1.0 s on a
+       96-device decoder netlist. THA alone (2 inputs, 6 transitions, 3 side states, 9 grid points, 324
+       transients a corner) then needs about 11 CPU minutes. If THA and TDFFRS make up half of the 1,300
+       transients, characterisation takes about 17 minutes and CI about 60.
+     - medium
+     - The CI stage table is measured again on the extracted THA and TDFFRS once the decoder is chosen,
+       and side states that do not change a result are left out.
+     - the characterisation stage is not built; pending ``library:view:liberty``
