@@ -29,7 +29,7 @@ Applications of XOR Gate Using Ternary Logic (Table 5) disagrees at 1+1, 1+2, 2+
 | cell | function | rule it must keep |
 |---|---|---|
 | TMAX | max of A and B | decoders of both inputs, networks to VSS, VMID and VDD |
-| TDFFRS | edge flip-flop, SET_B and RESET_B active low, reset wins | too wide to be served by taps beside it, so well and substrate taps go inside, shown as VPB-VDD and VNB-VSS ties in its schematic; storage nodes labelled in the top cell |
+| TDFFRS | edge flip-flop, SET_B and RESET_B active low, reset wins | tapless and at most 59 sites wide, one or two rows tall; storage nodes labelled in the top cell |
 | TLATCH | D-latch, open while CLK is high | storage nodes labelled in the top cell |
 | TGATE | Y follows A while EN is high | two STIs in series ahead of the gate, so a band-edge input leaves in the output band; A is an input and Y an output |
 | NTI, PTI | the decoders as cells | binary outputs |
