@@ -22,7 +22,7 @@ The project needs a machine with the sky130A kit under `PDK_ROOT`, ngspice, Magi
     make check      # the same, then `signoff run signoff/optern.toml` and the pytest suite
     make install    # copies the generator to PREFIX/bin/optern, PREFIX being /usr/local unless given
 
-The tests run in `build/venv`, which make creates once with the pins of `requirements.txt` (pytest, gdstk, klayout and matplotlib, with numpy as they need it) and makes again only when that file changes. `make test PYTHON=...` runs them with another interpreter instead, which then brings its own packages.
+The tests run in `build/venv`, which make creates once with the pins of `requirements.txt` and makes again only when that file changes. It holds pytest, gdstk and klayout for the tests, matplotlib for plots, and numpy as they need it. `make test PYTHON=...` runs them with another interpreter instead, which then brings its own packages.
 
 `.ci/run` installs the apt packages the project uses (libboost-dev, cmake, g++, make and python3-venv), runs `make check` and prints `signoff/pending`. Every package the specification names is served by Debian or PyPI here, so nothing stands in for one.
 
