@@ -11,7 +11,7 @@ GENERATOR_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h
 VIEWS := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).gds)
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 
-.PHONY: all generator cells extract lef venv check signoff test install clean
+.PHONY: all generator cells extract lef venv check signoff test energy install clean
 
 all: cells extract
 
@@ -67,6 +67,10 @@ signoff: all
 
 test: all $(PYTHON_SETUP)
 	@$(STAGE) pytest "the tests under tests/" env OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+
+# ENERGY STUDY of the decoders, which CI does not run; its tests are part of make test
+energy: $(PYTHON_SETUP)
+	@$(STAGE) energy "the sizings of benches/energy_sizings.toml" env OMP_NUM_THREADS=1 $(PYTHON) benches/energy_study.py study --out $(BUILD)/energy --jobs $(JOBS) --table doc/energy_results.md --plot doc/energy.png
 
 # INSTALL
 install: generator
