@@ -54,38 +54,49 @@ def sti_dc(tmp_path_factory):
     return ngspice(tmp_path_factory.mktemp("sti_dc"), "sti_dc", bench_body("benches/sti_dc.sp"))
 
 
-def test_switching_points_and_current_against_operating_points(sti_dc, tmp_path):
+def test_switching_points_against_a_slow_ramp(sti_dc, tmp_path):
     vdd = CORNER[1]
-    # A second run finds the switching points from separate operating points and reads the currents
-    # from the sources themselves
-    points = [round(p * 0.25, 2) for p in range(0, 401)]
-    lines = ["vvdd vdd 0 {vdd}", "vvmid vmid 0 {vdd/2}", "va a 0 0", "xdut a y vdd 0 vmid vdd 0 sti",
-             ".control", "set wr_singlescale", "set noaskquit"]
-    for pct in points:
-        lines += [f"alter va dc = {pct * vdd / 100}", "op",
-                  f"echo point {pct} $&v(xdut.nti) $&v(xdut.pti) $&i(vvdd) $&i(vvmid)"]
-    lines += ["quit", ".endc"]
-    output = ngspice(tmp_path, "operating_points", "\n".join(lines))
-    table = [tuple(float(v) for v in line.split()[1:]) for line in output.splitlines() if line.startswith("point ")]
-    assert len(table) == len(points)
+    # A second run finds the switching points on a transient ramp of A up and back down, slow enough to be
+    # quasi-static, so it follows the branch that each direction of the DC sweep takes
+    lines = ["vvdd vdd 0 {vdd}", "vvmid vmid 0 {vdd/2}", "va a 0 pwl(0 0 20u {vdd} 40u 0)",
+             "xdut a y vdd 0 vmid vdd 0 sti", ".control", "set wr_singlescale", "tran 10n 40u 0 10n",
+             "wrdata ramp.txt v(a) v(xdut.nti) v(xdut.pti)", "quit", ".endc"]
+    ngspice(tmp_path, "ramp", "\n".join(lines))
+    table = [tuple(float(v) for v in line.split()) for line in (tmp_path / "ramp.txt").read_text().splitlines()
+             if line.strip()]
 
-    def crossing(column):
-        for (p0, *a), (p1, *b) in zip(table, table[1:]):
-            if a[column] >= vdd / 2 > b[column]:
-                return p0 + (p1 - p0) * (a[column] - vdd / 2) / (a[column] - b[column])
-        raise AssertionError("no crossing")
+    def crossings(column):
+        found = []
+        for (t0, *a), (t1, *b) in zip(table, table[1:]):
+            if (a[column] - vdd / 2) * (b[column] - vdd / 2) < 0:
+                share = (a[column] - vdd / 2) / (a[column] - b[column])
+                found.append(100 * (a[0] + (b[0] - a[0]) * share) / vdd)
+        return found
 
-    # The schematic has no hysteresis, so both sweeps must find the crossing of the operating points
-    for name, column in (("nti_switch_pct", 0), ("pti_switch_pct", 1)):
+    # sti_dc prints the sweep up first, then the sweep down
+    for name, column in (("nti_switch_pct", 1), ("pti_switch_pct", 2)):
         values = measured_each(sti_dc, name)
         assert len(values) == 2, name
-        for value in values:
-            assert crossing(column) == pytest.approx(value, abs=0.3), name
+        assert crossings(column) == pytest.approx(values, abs=0.3), name
+
+
+def test_currents_against_operating_points(sti_dc, tmp_path):
+    vdd = CORNER[1]
+    # The settled levels lie clear of both switching points, so each operating point has one solution
+    levels = (0, 15, 35, 50, 65, 85, 100)
+    lines = ["vvdd vdd 0 {vdd}", "vvmid vmid 0 {vdd/2}", "va a 0 0", "xdut a y vdd 0 vmid vdd 0 sti",
+             ".control", "set noaskquit"]
+    for pct in levels:
+        lines += [f"alter va dc = {pct * vdd / 100}", "op", f"echo point {pct} $&i(vvdd) $&i(vvmid)"]
+    lines += ["quit", ".endc"]
+    output = ngspice(tmp_path, "operating_points", "\n".join(lines))
+    rows = {float(line.split()[1]): [float(v) for v in line.split()[2:]] for line in output.splitlines()
+            if line.startswith("point ")}
+    assert sorted(rows) == [float(pct) for pct in levels]
 
     # ngspice gives a source's current flowing into its positive node, so out of a supply is its negative
-    rows = dict((p, row) for p, *row in table)
-    for pct in (0, 15, 35, 50, 65, 85, 100):
-        vdd_ua, vmid_ua = (-current * 1e6 for current in rows[float(pct)][2:])
+    for pct in levels:
+        vdd_ua, vmid_ua = (-current * 1e6 for current in rows[float(pct)])
         assert vdd_ua == pytest.approx(measured(sti_dc, f"vdd_current_a{pct}_ua"), rel=0.02, abs=1e-5), pct
         assert vmid_ua == pytest.approx(measured(sti_dc, f"vmid_current_a{pct}_ua"), rel=0.02, abs=1e-5), pct
         assert measured(sti_dc, f"vdd_current_a{pct}_ua") > 0, pct
