@@ -109,16 +109,9 @@ def transition(times, values, start, final, t0, t1):
     t, v = window(times, values, t0, t1)
     if not in_band(v[0], start):
         raise WaveformError(f"the output sits at {v[0]:.2f}% of VDD at {t0:.4g} s, outside the band of {start}")
-    if not in_band(v[-1], final):
-        raise WaveformError(f"the output has not settled in the band of {final} by {t1:.4g} s ({v[-1]:.2f}% of VDD)")
 
     # Last entry into the final band, and last exit from the start band before it
-    settled_at = t[0]
-    low, high = band_limits(final)
-    for k in range(1, len(t)):
-        if not in_band(v[k - 1], final) and in_band(v[k], final):
-            edge = low if v[k - 1] < low else high
-            settled_at = t[k - 1] + (t[k] - t[k - 1]) * (edge - v[k - 1]) / (v[k] - v[k - 1])
+    settled_at = settle_time(t, v, final, t0, t1)
     left_at = t[0]
     floor, ceiling = band_limits(start)
     for k in range(1, len(t)):
@@ -163,6 +156,20 @@ def transition(times, values, start, final, t0, t1):
     if crossed is None:
         raise WaveformError(f"the output never crosses {threshold}% of VDD")
     return Transition(start, final, threshold, crossed, settled_at, slew, passes_third, reversed_, dwell)
+
+
+def settle_time(times, values, final, t0, t1):
+    """First time after which the output stays inside the band of its final trit up to t1."""
+    t, v = window(times, values, t0, t1)
+    if not in_band(v[-1], final):
+        raise WaveformError(f"the output has not settled in the band of {final} by {t1:.4g} s ({v[-1]:.2f}% of VDD)")
+    low, high = band_limits(final)
+    settled_at = t[0]
+    for k in range(1, len(t)):
+        if not in_band(v[k - 1], final) and in_band(v[k], final):
+            edge = low if v[k - 1] < low else high
+            settled_at = t[k - 1] + (t[k] - t[k - 1]) * (edge - v[k - 1]) / (v[k] - v[k - 1])
+    return settled_at
 
 
 def input_edge(times, values, start, final, t0, t1):

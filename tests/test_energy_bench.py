@@ -410,7 +410,8 @@ def test_energy_back_into_vmid_is_c_v_squared_over_four(tmp_path):
     assert name == "tt"
 
     # Deck of the study
-    spec, unit, walk = energy_bench.bench("sti"), energy_bench.Unit("", "sti"), energy_bench.levels_walk(1)
+    spec, unit = energy_bench.bench("sti"), energy_bench.Unit("", "sti")
+    walk = energy_bench.in_percent(energy_bench.levels_walk(1))
     title, body = energy_bench.deck("sti energy against C V squared", [unit], spec, walk).split("\n", 1)
     header = [title, f".lib \"{models}\" {section}", f".temp {temp}", f".param vdd={vdd}", "", EXTRACTED.read_text()]
     energy_study.run_ngspice(tmp_path, "\n".join(header) + "\n" + body, ngspice)

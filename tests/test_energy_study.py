@@ -176,7 +176,7 @@ def test_band_miss():
 @pytest.mark.parametrize("settle, counts", [(9.99e-9, True), (10.01e-9, False)])
 def test_settle_against_the_cycle(settle, counts):
     reasons = energy_study.reasons_against(both(ss=corner(settle=settle)))
-    slow = "ss: an output takes 10.01 ns to settle in its band, longer than a 10 ns cycle"
+    slow = "ss: Y takes 10.01 ns to settle in its band after a step of A, longer than a 10 ns cycle"
     assert reasons == ([] if counts else [slow])
 
 
