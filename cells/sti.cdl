@@ -5,7 +5,7 @@ XMnti_p nti A VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 m=1
 
 * PTI
 XMpti_n pti A VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-XMpti_p pti A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=3
+XMpti_p pti A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * INVERTERS
 XMnti_b_n nti_b nti VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1

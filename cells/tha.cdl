@@ -3,21 +3,21 @@
 XMnti_n_A nti_A A VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=3
 XMnti_p_A nti_A A VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 m=1
 XMpti_n_A pti_A A VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-XMpti_p_A pti_A A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=3
+XMpti_p_A pti_A A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 XMnti_b_n_A nti_b_A nti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMnti_b_p_A nti_b_A nti_A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMnti_b_p_A nti_b_A nti_A VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 XMpti_b_n_A pti_b_A pti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMpti_b_p_A pti_b_A pti_A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMpti_b_p_A pti_b_A pti_A VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 
 * DECODER OF B
 XMnti_n_B nti_B B VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=3
 XMnti_p_B nti_B B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 m=1
 XMpti_n_B pti_B B VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-XMpti_p_B pti_B B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=3
+XMpti_p_B pti_B B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 XMnti_b_n_B nti_b_B nti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMnti_b_p_B nti_b_B nti_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMnti_b_p_B nti_b_B nti_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 XMpti_b_n_B pti_b_B pti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMpti_b_p_B pti_b_B pti_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMpti_b_p_B pti_b_B pti_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 
 * SUM TO VSS, A B = 0 0, 1 2, 2 1
 XMsum_down_zero_zero_nti_A S nti_A sum_down_zero_zero_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1

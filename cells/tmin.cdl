@@ -3,13 +3,13 @@
 XMnti_n_A nti_A A VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=3
 XMnti_p_A nti_A A VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 m=1
 XMpti_n_A pti_A A VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-XMpti_p_A pti_A A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=3
+XMpti_p_A pti_A A VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * DECODER OF B
 XMnti_n_B nti_B B VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=3
 XMnti_p_B nti_B B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 m=1
 XMpti_n_B pti_B B VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1
-XMpti_p_B pti_B B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=3
+XMpti_p_B pti_B B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * Y IS ZERO: zero_b = NOR(nti_A, nti_B)
 XMzero_b_n_A zero_b nti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
