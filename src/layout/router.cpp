@@ -1,9 +1,13 @@
 #include "layout/router.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <queue>
+#include <set>
 #include <stdexcept>
+#include <tuple>
 
+#include "geom/region.hpp"
 #include "layout/row.hpp"
 #include "layout/wiring.hpp"
 #include "tech/rules.hpp"
@@ -80,6 +84,7 @@ void append(Cell& into, const Cell& from) { into.shapes.insert(into.shapes.end()
 namespace {
 
 constexpr Coord bucket = 1000;
+constexpr double highest_price = 1e12;
 constexpr Coord widest_space = 300;
 
 long long bucket_of(Coord x) { return static_cast<long long>((x >= 0 ? x : x - bucket + 1) / bucket); }
@@ -111,8 +116,11 @@ bool Clearance::fits(Layer layer, const Rect& rect, const std::string& net) cons
         }
         return true;
     };
+    // Cuts keep their spacing even within one net, unless they are the same cut
+    const bool cut = layer == Layer::licon || layer == Layer::mcon || layer == Layer::via;
     auto apart = [&](const Shape& shape) {
-        return shape.layer != layer || shape.net == net || !too_close(rect, shape.rect, space);
+        if (shape.layer != layer || !too_close(rect, shape.rect, space)) return true;
+        return cut ? shape.rect == rect : shape.net == net;
     };
     if (!check(apart)) return false;
     // New poly keeps poly.4 from all diffusion
@@ -195,21 +203,36 @@ std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Str
             up.add(Layer::li1, {x - half_li, row::gate_contact_bottom, x + half_li, row::track_p3 + rule::mcon_1 / 2}, run.net);
             return clear.fits(down, run.net) || clear.fits(up, run.net);
         };
+        // A pad on li1 of its own net, a bridge or a strap that reaches the row, joins it there
+        std::vector<Rect> own;
+        for (const auto& shape : cell.shapes)
+            if (shape.layer == Layer::li1 && shape.net == run.net && shape.rect.y1 >= row::gate_contact_bottom &&
+                shape.rect.y0 <= row::gate_contact_top)
+                own.push_back(shape.rect);
+        auto joins = [&](Coord x) {
+            return std::any_of(own.begin(), own.end(), [&](const Rect& r) { return r.x0 <= x + pad_li && r.x1 >= x - pad_li; });
+        };
         const Coord reach = 3 * row::site;
         bool placed = false;
-        // Candidates step out from the run's centre by the manufacturing grid, first among those that let
-        // li1 leave the row, then among all
-        for (int pass = 0; pass < 2 && !placed; ++pass)
-        for (Coord step = 0; step <= (pass == 0 ? reach : 4000) && !placed; step += geom::grid) {
+        // Candidates step out from the run's centre by the manufacturing grid, first among those that join
+        // li1 of the run's net, then among those that let li1 leave the row, then among all
+        for (int pass = 0; pass < 3 && !placed; ++pass)
+        for (Coord step = 0; step <= (pass < 2 ? reach : 4000) && !placed; step += geom::grid) {
             for (Coord sign : {1, -1}) {
                 const Coord x = centre + sign * step;
-                if (pass == 0 && !leaves_row(x)) continue;
+                if (pass == 0 && !joins(x)) continue;
+                if (pass == 1 && !leaves_row(x)) continue;
                 if (x - pad_li < row::side_li1 || (width > 0 && x + pad_li > width - row::side_li1)) continue;
+                // The bar stays clear of every other run's gates, which reach the contact row later
+                const Coord bar_left = std::min(left, x - pad_poly), bar_right = std::max(right, x + pad_poly);
+                if (std::any_of(gates.begin(), gates.end(), [&](const Entry& e) {
+                        return e.net != run.net && e.gate.x0 < bar_right + rule::poly_2 && e.gate.x1 > bar_left - rule::poly_2;
+                    }))
+                    continue;
                 Cell shapes;
                 shapes.name = cell.name;
                 gate_contact(shapes, run.net, x);
-                shapes.add(Layer::poly, {std::min(left, x - pad_poly), bar_bottom, std::max(right, x + pad_poly), bar_top},
-                           run.net);
+                shapes.add(Layer::poly, {bar_left, bar_bottom, bar_right, bar_top}, run.net);
                 // Each gate reaches the bar from the end of its cap, without coming nearer its diffusion
                 for (const auto& g : run.gates) {
                     if (g.y1 < bar_bottom) shapes.add(Layer::poly, {g.x0, g.y1, g.x1, bar_bottom}, run.net);
@@ -261,12 +284,18 @@ bool Router::bridge(const Strip& n, std::size_t n_terminal, const Strip& p, std:
     const Rect& low = n.straps.at(n_terminal);
     const Rect& high = p.straps.at(p_terminal);
     const Coord x0 = std::max(low.x0, high.x0), x1 = std::min(low.x1, high.x1);
-    if (x1 - x0 < rule::li_1) return false;
     Cell column;
-    column.add(Layer::li1, {x0, low.y0, x1, high.y1}, net);
+    if (x1 - x0 >= rule::li_1) {
+        column.add(Layer::li1, {x0, low.y0, x1, high.y1}, net);
+    } else {
+        // Straps that do not line up meet in a jog along the contact row
+        column.add(Layer::li1, {low.x0, low.y0, low.x1, row::gate_contact_top}, net);
+        column.add(Layer::li1, {high.x0, row::gate_contact_bottom, high.x1, high.y1}, net);
+        column.add(Layer::li1, {std::min(low.x0, high.x0), row::gate_contact_bottom, std::max(low.x1, high.x1),
+                                row::gate_contact_top}, net);
+    }
     if (!Clearance(cell_).fits(column, net)) return false;
     append(cell_, column);
-    bridged_.push_back({&p, p_terminal});
     return true;
 }
 
@@ -274,14 +303,47 @@ void Router::add_strips(const std::vector<const Strip*>& strips) {
     for (const Strip* strip : strips) {
         const std::string rail = strip->spec.polarity == Polarity::n ? "VSS" : "VDD";
         for (std::size_t t = 0; t < strip->spec.terminals.size(); ++t) {
-            const bool served = std::find(bridged_.begin(), bridged_.end(), std::make_pair(strip, t)) != bridged_.end();
-            if (strip->spec.terminals[t].contacted && strip->spec.terminals[t].net != rail && !served) add_strap(*strip, t);
+            if (strip->spec.terminals[t].contacted && strip->spec.terminals[t].net != rail) add_strap(*strip, t);
         }
     }
 }
 
 void Router::add_runs(const std::vector<GateRun>& runs) {
     for (const auto& run : runs) add_contact(run.net, run.contact_x);
+}
+
+std::vector<std::vector<Router::Pin>> Router::joined(const std::string& net) const {
+    std::vector<Rect> li;
+    for (const auto& shape : cell_.shapes)
+        if (shape.layer == Layer::li1 && shape.net == net) li.push_back(shape.rect);
+    std::vector<std::size_t> parent(li.size());
+    for (std::size_t i = 0; i < li.size(); ++i) parent[i] = i;
+    std::function<std::size_t(std::size_t)> root = [&](std::size_t i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+    auto touch = [](const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; };
+    for (std::size_t i = 0; i < li.size(); ++i)
+        for (std::size_t j = i + 1; j < li.size(); ++j)
+            if (touch(li[i], li[j])) parent[root(i)] = root(j);
+
+    std::vector<std::vector<Pin>> groups;
+    std::map<std::size_t, std::size_t> group_of;
+    const Coord pad = rule::licon_1 / 2 + rule::li_5;
+    for (const auto& pin : nets_.at(net)) {
+        Rect seed;
+        if (pin.kind == Kind::strap) seed = pin.strap;
+        else if (pin.kind == Kind::contact) seed = {pin.x - pad, row::gate_contact_bottom, pin.x + pad, row::gate_contact_top};
+        auto found = std::find_if(li.begin(), li.end(), [&](const Rect& r) { return !seed.empty() && touch(r, seed); });
+        if (found == li.end()) {
+            groups.push_back({pin});
+            continue;
+        }
+        const std::size_t component = root(static_cast<std::size_t>(found - li.begin()));
+        if (!group_of.count(component)) {
+            group_of[component] = groups.size();
+            groups.push_back({});
+        }
+        groups[group_of[component]].push_back(pin);
+    }
+    return groups;
 }
 
 // Ways for one pin onto a track, each with the shapes it needs
@@ -291,7 +353,7 @@ std::vector<Router::Access> Router::accesses(const std::string& net, const Pin& 
     const auto& all = tracks();
     for (int t = 0; t < static_cast<int>(all.size()); ++t) {
         const Coord track = all[t];
-        Access access{t, {}};
+        Access access{t, pin.x, {}};
         if (pin.kind == Kind::strap) {
             const bool n = pin.row == Polarity::n;
             if (n ? !in_n_row(track) : !in_p_row(track)) continue;
@@ -347,22 +409,22 @@ void heal(Cell& cell) {
         bool changed = true;
         for (int round = 0; round < 4 && changed; ++round) {
             changed = false;
+            std::map<std::string, std::vector<Rect>> by_net;
+            for (const auto& shape : cell.shapes)
+                if (shape.layer == layer && !shape.net.empty()) by_net[shape.net].push_back(shape.rect);
             std::vector<Shape> fills;
-            const auto& shapes = cell.shapes;
-            for (std::size_t i = 0; i < shapes.size(); ++i) {
-                if (shapes[i].layer != layer || shapes[i].net.empty()) continue;
-                for (std::size_t j = i + 1; j < shapes.size(); ++j) {
-                    if (shapes[j].layer != layer || shapes[j].net != shapes[i].net) continue;
-                    const Rect& a = shapes[i].rect;
-                    const Rect& b = shapes[j].rect;
-                    const Coord gap_x = std::max(a.x0 - b.x1, b.x0 - a.x1);
-                    const Coord gap_y = std::max(a.y0 - b.y1, b.y0 - a.y1);
-                    if (gap_x <= 0 && gap_y > 0 && gap_y < space)
-                        fills.push_back({layer, {std::max(a.x0, b.x0), std::min(a.y1, b.y1), std::min(a.x1, b.x1), std::max(a.y0, b.y0)}, shapes[i].net});
-                    else if (gap_y <= 0 && gap_x > 0 && gap_x < space)
-                        fills.push_back({layer, {std::min(a.x1, b.x1), std::max(a.y0, b.y0), std::max(a.x0, b.x0), std::min(a.y1, b.y1)}, shapes[i].net});
-                }
-            }
+            for (const auto& [net, rects] : by_net)
+                for (std::size_t i = 0; i < rects.size(); ++i)
+                    for (std::size_t j = i + 1; j < rects.size(); ++j) {
+                        const Rect& a = rects[i];
+                        const Rect& b = rects[j];
+                        const Coord gap_x = std::max(a.x0 - b.x1, b.x0 - a.x1);
+                        const Coord gap_y = std::max(a.y0 - b.y1, b.y0 - a.y1);
+                        if (gap_x <= 0 && gap_y > 0 && gap_y < space)
+                            fills.push_back({layer, {std::max(a.x0, b.x0), std::min(a.y1, b.y1), std::min(a.x1, b.x1), std::max(a.y0, b.y0)}, net});
+                        else if (gap_y <= 0 && gap_x > 0 && gap_x < space)
+                            fills.push_back({layer, {std::min(a.x1, b.x1), std::max(a.y0, b.y0), std::max(a.x0, b.x0), std::min(a.y1, b.y1)}, net});
+                    }
             for (auto& fill : fills)
                 if (!fill.rect.empty()) {
                     cell.shapes.push_back(fill);
@@ -372,17 +434,55 @@ void heal(Cell& cell) {
     }
 }
 
+// Each net's conductors on a layer become the rectangles of their union, so that the guard and the
+// views see a few hundred shapes rather than one for every step of every path. Cuts stay as drawn,
+// each once.
+void compact(Cell& cell) {
+    std::map<std::pair<Layer, std::string>, std::vector<Rect>> conductors;
+    std::set<std::tuple<Layer, Coord, Coord, Coord, Coord, std::string>> seen;
+    std::vector<Shape> kept;
+    for (const auto& shape : cell.shapes) {
+        const bool conductor = shape.layer == Layer::li1 || shape.layer == Layer::met1 || shape.layer == Layer::met2;
+        const Rect& r = shape.rect;
+        if (conductor && !shape.net.empty())
+            conductors[{shape.layer, shape.net}].push_back(r);
+        else if (seen.insert({shape.layer, r.x0, r.y0, r.x1, r.y1, shape.net}).second)
+            kept.push_back(shape);
+    }
+    // A hole that a net's wires enclose, with nothing of another net inside, is filled: such rings are
+    // never meant, and a small one breaks met1.7 or met2.7
+    for (const auto& [key, rects] : conductors) {
+        geom::Region region(rects);
+        const Rect outline = region.extent();
+        for (const auto& hole : (geom::Region({outline}) - region).pieces()) {
+            const Rect box = geom::Region(hole).extent();
+            if (box.x0 == outline.x0 || box.y0 == outline.y0 || box.x1 == outline.x1 || box.y1 == outline.y1) continue;
+            const bool foreign = std::any_of(conductors.begin(), conductors.end(), [&](const auto& other) {
+                if (other.first.first != key.first || other.first.second == key.second) return false;
+                return std::any_of(other.second.begin(), other.second.end(), [&](const Rect& r) {
+                    return r.x0 < box.x1 && box.x0 < r.x1 && r.y0 < box.y1 && box.y0 < r.y1;
+                });
+            });
+            if (!foreign)
+                for (const auto& r : hole) region.add(r);
+        }
+        for (const auto& r : region.rectangles()) kept.push_back({key.first, r, key.second});
+    }
+    cell.shapes = std::move(kept);
+}
+
 }  // namespace
 
-bool Router::route_net(const std::string& net, const std::vector<Pin>& pins, Clearance& clear, const Clearance& others,
-                       Cell& drawn) {
+bool Router::route_net(const std::string& net, const std::vector<std::vector<Pin>>& groups, Clearance& clear,
+                       const Clearance& others, Cell& drawn) {
     const auto& all = tracks();
     const int track_count = static_cast<int>(all.size());
 
     // Columns every quarter site, and at every pin of the net
     Grid grid;
     for (Coord x = row::site / 2; x + row::site / 2 <= width_; x += row::site / 4) grid.columns.push_back(x);
-    for (const auto& pin : pins) grid.columns.push_back(pin.x);
+    for (const auto& group : groups)
+        for (const auto& pin : group) grid.columns.push_back(pin.x);
     std::sort(grid.columns.begin(), grid.columns.end());
     grid.columns.erase(std::unique(grid.columns.begin(), grid.columns.end()), grid.columns.end());
     const int column_count = static_cast<int>(grid.columns.size());
@@ -411,10 +511,13 @@ bool Router::route_net(const std::string& net, const std::vector<Pin>& pins, Cle
                     net);
         }
     };
+    // Wires on met2 also keep their spacing from the VMID stub, VMID's own included, so that the stub
+    // stays a bare pin and the slice tiler can line it up with its neighbours
+    const Coord stub_clear = row::vmid_x + rule::met2_1 / 2 + rule::met2_2;
     auto legal = [&](const Cell& shapes) {
         for (const auto& shape : shapes.shapes)
             if (shape.layer == Layer::met2 && (shape.rect.y0 < row::vmid_bottom || shape.rect.y1 > row::vmid_top ||
-                                               shape.rect.x0 < row::side_met1 || shape.rect.x1 > width_ - row::side_met1))
+                                               shape.rect.x0 < stub_clear || shape.rect.x1 > width_ - row::side_met1))
                 return false;
         return clear.fits(shapes, net);
     };
@@ -428,36 +531,43 @@ bool Router::route_net(const std::string& net, const std::vector<Pin>& pins, Cle
         }
         const auto crossed = others.clashes(shapes, net);
         const double now = crossed.empty() ? 0.0 : present_ * static_cast<double>(crossed.size());
-        return static_cast<Coord>(static_cast<double>(row::site) * (static_cast<double>(past) + now * (1 + past)));
+        // The price stops growing well short of the integer range, where a path's sum of prices would wrap
+        const double price = static_cast<double>(row::site) * (static_cast<double>(past) + now * (1 + past));
+        return static_cast<Coord>(std::min(price, highest_price));
     };
     auto remember = [&](const Cell& shapes, const std::vector<Node>& nodes) {
         if (others.clashes(shapes, net).empty()) return;
         for (const auto& node : nodes) ++history_[{grid.columns[node.column], node.track, node.layer}];
     };
 
-    // The tree grows from the first pin, whose access is drawn only once a path leaves it; each later pin
-    // joins the tree by the cheapest legal path
+    // Every access of a group of pins that li1 already joins, each at its own pin's column
+    auto group_accesses = [&](const std::vector<Pin>& group) {
+        std::vector<Access> out;
+        for (const auto& pin : group)
+            for (auto& access : accesses(net, pin, clear)) out.push_back(std::move(access));
+        return out;
+    };
+    auto node_at = [&](const Access& access) { return id(grid.index(access.x), access.track, 0); };
+
+    // The tree grows from the first group, whose access is drawn only once a path leaves it; each later
+    // group joins the tree by the cheapest legal path
     std::vector<char> in_tree(node_count, 0);
-    const auto first = accesses(net, pins.front(), clear);
+    const auto first = group_accesses(groups.front());
     if (first.empty()) return false;
     std::vector<int> source_access(node_count, -1);
-    const int first_column = grid.index(pins.front().x);
-    for (std::size_t a = 0; a < first.size(); ++a) source_access[id(first_column, first[a].track, 0)] = static_cast<int>(a);
+    for (std::size_t a = 0; a < first.size(); ++a) source_access[node_at(first[a])] = static_cast<int>(a);
     bool started = false;
 
-    for (std::size_t p = 1; p < pins.size(); ++p) {
-        const Pin& pin = pins[p];
-        auto targets = accesses(net, pin, clear);
+    for (std::size_t p = 1; p < groups.size(); ++p) {
+        auto targets = group_accesses(groups[p]);
         if (targets.empty()) return false;
         std::vector<int> target_access(node_count, -1);
-        const int pin_column = grid.index(pin.x);
-        for (std::size_t a = 0; a < targets.size(); ++a) target_access[id(pin_column, targets[a].track, 0)] = static_cast<int>(a);
+        for (std::size_t a = 0; a < targets.size(); ++a) target_access[node_at(targets[a])] = static_cast<int>(a);
 
         // A wire of the net that already passes over the pin takes its access directly
-        auto passing = std::find_if(targets.begin(), targets.end(),
-                                    [&](const Access& a) { return in_tree[id(pin_column, a.track, 0)] != 0; });
+        auto passing = std::find_if(targets.begin(), targets.end(), [&](const Access& a) { return in_tree[node_at(a)] != 0; });
         if (started && passing != targets.end()) {
-            remember(passing->shapes, {{pin_column, passing->track, 0}});
+            remember(passing->shapes, {node_of(node_at(*passing))});
             append(cell_, passing->shapes);
             append(drawn, passing->shapes);
             clear.refresh();
@@ -501,10 +611,11 @@ bool Router::route_net(const std::string& net, const std::vector<Pin>& pins, Cle
                 if (track + 1 < track_count) next.push_back({{column, track + 1, 0}, 2 * (all[track + 1] - all[track])});
                 next.push_back({{column, track, 1}, 3 * row::site});
             } else {
-                // met2 also runs along the tracks, at twice met1's cost, where met1 alone runs out of room
-                if (column > 0) next.push_back({{column - 1, track, 1}, 2 * (grid.columns[column] - grid.columns[column - 1])});
+                // met2 also runs along the tracks at met1's cost. A net that crosses a busy stretch then
+                // takes met2 over it and leaves met1 to the pins there; the vias keep short nets on met1.
+                if (column > 0) next.push_back({{column - 1, track, 1}, grid.columns[column] - grid.columns[column - 1]});
                 if (column + 1 < column_count)
-                    next.push_back({{column + 1, track, 1}, 2 * (grid.columns[column + 1] - grid.columns[column])});
+                    next.push_back({{column + 1, track, 1}, grid.columns[column + 1] - grid.columns[column]});
                 for (int other = 0; other < track_count; ++other)
                     if (std::abs(other - track) >= 2) next.push_back({{column, other, 1}, 2 * std::llabs(all[other] - all[track])});
                 next.push_back({{column, track, 0}, 3 * row::site});
@@ -553,10 +664,14 @@ bool Router::route_net(const std::string& net, const std::vector<Pin>& pins, Cle
 }
 
 void Router::route() {
+    // Pins that li1 already joins, through a bridge or a gate contact on a strap, form one group
+    std::map<std::string, std::vector<std::vector<Pin>>> groups;
+    for (const auto& name : order_) groups[name] = joined(name);
+
     // Nets spanning most of the cell go first, while the tracks are still open
     std::vector<std::string> order;
     for (const auto& name : order_)
-        if (nets_[name].size() > 1) order.push_back(name);
+        if (groups[name].size() > 1) order.push_back(name);
     auto span = [&](const std::string& name) {
         Coord low = nets_[name].front().x, high = low;
         for (const auto& pin : nets_[name]) {
@@ -583,7 +698,7 @@ void Router::route() {
             Clearance hard(cell_);
             Clearance soft(others);
             Cell drawn;
-            if (!route_net(net, nets_[net], hard, soft, drawn)) {
+            if (!route_net(net, groups[net], hard, soft, drawn)) {
                 cell_.shapes = base;
                 throw std::runtime_error(cell_.name + ": no way to route " + net + " past the devices and contacts");
             }
@@ -601,7 +716,9 @@ void Router::route() {
         cell_.shapes = base;
         for (const auto& [name, shapes] : routed) append(cell_, shapes);
         if (sharing.empty()) {
+            compact(cell_);
             heal(cell_);
+            compact(cell_);
             return;
         }
         present_ *= 1.5;

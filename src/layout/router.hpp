@@ -43,7 +43,7 @@ struct GateRun {
 std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Strip*>& strips);
 
 // Passes of the negotiation before a cell is given up
-inline constexpr int route_passes = 60;
+inline constexpr int route_passes = 100;
 
 // Routes nets over a grid of met1 tracks and met2 columns, reaching pins through li1 straps, li1
 // drops from gate contacts, and mcons. Each net grows from one pin to the next by the cheapest path.
@@ -58,10 +58,10 @@ public:
     void add_stub(const std::string& net, geom::Coord x);
     // An mcon already drawn on a met1 track at x
     void add_point(const std::string& net, geom::Coord x, geom::Coord track);
-    // Joins an n strap and a p strap of one net by an li1 column through the gate contact row, where
-    // the straps overlap in x and nothing of another net is near; the p strap then needs no routing
+    // Joins an n strap and a p strap of one net by li1 through the gate contact row, straight where the
+    // straps overlap in x and with a jog where they do not, if nothing of another net is near
     bool bridge(const Strip& n, std::size_t n_terminal, const Strip& p, std::size_t p_terminal);
-    // Every strap of the strips whose net is not a rail and that no bridge serves, and every gate run
+    // Every strap of the strips whose net is not a rail, and every gate run
     void add_strips(const std::vector<const Strip*>& strips);
     void add_runs(const std::vector<GateRun>& runs);
 
@@ -77,14 +77,17 @@ private:
     };
     struct Access {
         int track = 0;
+        geom::Coord x = 0;
         Cell shapes;
     };
 
     std::vector<Access> accesses(const std::string& net, const Pin& pin, const Clearance& clear) const;
-    // Routes one net into shapes past the fixed shapes in clear; sharing room with the wires in others
-    // is allowed at a price
-    bool route_net(const std::string& net, const std::vector<Pin>& pins, Clearance& clear, const Clearance& others,
-                   Cell& drawn);
+    // The net's pins in groups that li1 already joins
+    std::vector<std::vector<Pin>> joined(const std::string& net) const;
+    // Routes one net, group to group, into shapes past the fixed shapes in clear; sharing room with the
+    // wires in others is allowed at a price
+    bool route_net(const std::string& net, const std::vector<std::vector<Pin>>& groups, Clearance& clear,
+                   const Clearance& others, Cell& drawn);
     // Times a node, by x, track and layer, was shared by two nets; each makes sharing it dearer
     std::map<std::tuple<geom::Coord, int, int>, int> history_;
     double present_ = 1;
@@ -93,7 +96,6 @@ private:
     geom::Coord width_;
     std::map<std::string, std::vector<Pin>> nets_;
     std::vector<std::string> order_;
-    std::vector<std::pair<const Strip*, std::size_t>> bridged_;
 };
 
 }  // namespace optern::layout
