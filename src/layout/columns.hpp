@@ -25,6 +25,8 @@ public:
     void add(const StripSpec& spec, const std::vector<int>& columns);
     // Space added before a column, beyond what the rules ask
     void gap_before(int column, geom::Coord space);
+    // A strip drawn apart, left of the columns, whose gates the columns keep their flavour spacing from
+    void beside(const Strip& strip);
 
     std::vector<Strip> draw(Cell& cell, geom::Coord left);
     int sites() const { return sites_; }
@@ -32,6 +34,7 @@ public:
 private:
     std::vector<PlacedStrip> strips_;
     std::vector<std::pair<int, geom::Coord>> gaps_;
+    std::vector<const Strip*> beside_;
     int sites_ = 0;
 };
 
