@@ -120,6 +120,12 @@ def test_lef_gives_size_pins_in_port_order_and_every_piece_of_metal(small_views)
         assert (wanted ^ got).is_empty(), layer
     assert lef_pins["VMID"]["rects"] == [("met2", (160, 380, 300, 2340))]
 
+    # A signal's met2 is an obstruction, so the VMID stub is the only met2 pin
+    assert [name for name, pin in lef_pins.items() if any(l == "met2" for l, _ in pin["rects"])] == ["VMID"]
+    y_met2 = region_of(r for l, r, net in shapes if l == "met2" and net == "Y")
+    assert not y_met2.is_empty()
+    assert (y_met2 - region_of(r for l, r in obstructions if l == "met2")).is_empty()
+
     # Everything else on li1 and met1 is an obstruction, and nothing is both
     for layer in ("li1", "met1"):
         metal = region_of(r for l, r, _ in shapes if l == layer)

@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <iterator>
 #include <set>
 
 #include "geom/region.hpp"
@@ -11,6 +13,9 @@ using geom::to_um;
 using tech::Layer;
 
 const Layer routing_layers[] = {Layer::li1, Layer::met1, Layer::met2};
+// A signal pin shows its li1 and met1; its met2 is an obstruction, so that the VMID stubs are the only
+// met2 pins of a cell
+const Layer signal_layers[] = {Layer::li1, Layer::met1};
 
 const char* direction_word(layout::PinDirection d) {
     switch (d) {
@@ -68,7 +73,7 @@ void write_lef(const layout::Cell& cell, std::ostream& out) {
             }
         } else {
             pin_nets.insert(pin.name);
-            for (Layer layer : routing_layers) {
+            for (Layer layer : signal_layers) {
                 geom::Region metal(cell.rects(layer, pin.name));
                 if (metal.empty()) continue;
                 out << "      LAYER " << tech::info(layer).name << " ;\n";
@@ -82,9 +87,10 @@ void write_lef(const layout::Cell& cell, std::ostream& out) {
     // OBSTRUCTIONS
     std::vector<std::pair<Layer, geom::Region>> obstructions;
     for (Layer layer : routing_layers) {
+        const bool pin_layer = std::find(std::begin(signal_layers), std::end(signal_layers), layer) != std::end(signal_layers);
         geom::Region metal;
         for (const auto& shape : cell.shapes)
-            if (shape.layer == layer && !pin_nets.count(shape.net)) metal.add(shape.rect);
+            if (shape.layer == layer && !(pin_layer && pin_nets.count(shape.net))) metal.add(shape.rect);
         for (const auto& pin : cell.pins)
             for (const auto& place : pin.places)
                 if (pin.use != layout::PinUse::signal && place.layer == layer) metal = metal - geom::Region({place.rect});
