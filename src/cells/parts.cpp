@@ -1,6 +1,7 @@
 #include "cells/parts.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <stdexcept>
 
 #include "geom/region.hpp"
@@ -32,10 +33,6 @@ const io::Device& Parts::expect(const std::string& name, const std::string& drai
     return device;
 }
 
-void Parts::single_finger(const io::Device& device) const {
-    if (device.m != 1) throw std::runtime_error(schematic_.name + ": the layout draws " + device.name + " as one finger");
-}
-
 Flavour Parts::flavour(const io::Device& device) const {
     const std::string& model = device.model;
     auto ends_with = [&](const std::string& tail) {
@@ -45,20 +42,6 @@ Flavour Parts::flavour(const io::Device& device) const {
     if (ends_with("_hvt")) return Flavour::hvt;
     if (ends_with("fet_01v8")) return Flavour::standard;
     throw std::runtime_error(schematic_.name + ": no layout for the model of " + device.name + ", " + model);
-}
-
-void Parts::same_flavour(const std::vector<const io::Device*>& devices, const std::string& where) const {
-    for (const auto* d : devices)
-        if (flavour(*d) != flavour(*devices.front()))
-            throw std::runtime_error(schematic_.name + ": " + where + " holds " + devices.front()->model + " and " +
-                                     d->model + ", which need lvtn.9 or hvtp.4 between them");
-}
-
-int Parts::fingers(const std::string& terminal, const std::string& gate, const std::string& other) const {
-    for (const auto& d : schematic_.devices)
-        if (d.nets[1] == gate && ((d.nets[0] == terminal && d.nets[2] == other) || (d.nets[0] == other && d.nets[2] == terminal)))
-            return d.m;
-    throw std::runtime_error(schematic_.name + ": no device between " + terminal + " and " + other + " on " + gate);
 }
 
 layout::StripSpec Parts::strip(Polarity polarity, const std::vector<layout::Terminal>& terminals,
@@ -131,11 +114,6 @@ void li_drop(Cell& cell, const std::string& net, Coord x, Coord track) {
     layout::mcon(cell, net, x, track);
 }
 
-void band_mcon_to_track(Cell& cell, const std::string& net, Coord x, Coord track) {
-    layout::mcon(cell, net, x, row::gate_contact_y);
-    layout::wire(cell, Layer::met1, net, x, row::gate_contact_y, x, track, rule::met1_1);
-}
-
 void extend_strap(Cell& cell, const layout::Strip& strip, std::size_t terminal, Coord track) {
     const Rect& strap = strip.straps.at(terminal);
     if (strap.empty()) throw std::logic_error("no strap on an uncontacted terminal");
@@ -143,29 +121,6 @@ void extend_strap(Cell& cell, const layout::Strip& strip, std::size_t terminal, 
     cell.add(Layer::li1,
              {strap.x0, std::min(strap.y0, track - rule::mcon_1 / 2), strap.x1, std::max(strap.y1, track + rule::mcon_1 / 2)},
              net);
-}
-
-// STRIPS
-Inverter stacked_inverter(Cell& cell, Coord x0, const Parts& parts, const io::Device& n, const io::Device& p,
-                          const std::string& in, const std::string& out) {
-    // Gates end at one x, so the two output contacts line up
-    const Coord longest = std::max(n.l, p.l);
-    Inverter inv;
-    inv.n = layout::draw_strip(cell, {Polarity::n, parts.flavour(n), x0 + longest - n.l, n.w, {{"VSS"}, {out}}, {{in, n.l}}, {}});
-    inv.p = layout::draw_strip(cell, {Polarity::p, parts.flavour(p), x0 + longest - p.l, p.w, {{"VDD"}, {out}}, {{in, p.l}}, {}});
-    inv.right = std::max(inv.n.x1(), inv.p.x1());
-    inv.out_x = inv.n.terminal_x[1];
-    inv.out_column = {inv.n.straps[1].x0, inv.n.straps[1].y0, inv.n.straps[1].x1, inv.p.straps[1].y1};
-    cell.add(Layer::li1, inv.out_column, out);
-    return inv;
-}
-
-layout::StripSpec fingers(Polarity polarity, Flavour flavour, Coord x0, const io::Device& device, const std::string& source,
-                          const std::string& drain, const std::string& gate) {
-    layout::StripSpec spec{polarity, flavour, x0, device.w, {}, {}, {}};
-    for (int f = 0; f <= device.m; ++f) spec.terminals.push_back({f % 2 == 0 ? source : drain});
-    for (int f = 0; f < device.m; ++f) spec.gates.push_back({gate, device.l});
-    return spec;
 }
 
 // OUTPUT STAGE
@@ -257,32 +212,274 @@ OutputStage draw_output_stage(Cell& cell, Parts& parts, const OutputNets& nets) 
 }
 
 // COLUMN-PLANNED CELLS
-int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column) {
-    const std::string nti = "nti_" + input, pti = "pti_" + input;
-    // Fingers of one device on consecutive columns from the given one
-    auto fingers = [&](Polarity polarity, const std::string& rail, const std::string& out, int count, int first) {
-        std::vector<layout::Terminal> terminals;
-        std::vector<std::string> gates;
-        std::vector<int> columns;
-        for (int f = 0; f <= count; ++f) terminals.push_back({f % 2 ? out : rail});
-        for (int f = 0; f < count; ++f) {
-            gates.push_back(input);
-            columns.push_back(first + f);
-        }
-        plan.add(parts.strip(polarity, terminals, gates), columns);
-    };
+namespace {
 
-    // The NTI's narrow hvt pull-up hangs from the top of the p row, clear of its low-threshold pull-down
-    // below by more than lvtn.9, so the pair stacks; likewise the PTI's long pull-down under its
-    // low-threshold pull-up
-    const int low = parts.fingers(nti, input, "VSS");
-    fingers(Polarity::n, "VSS", nti, low, column);
-    fingers(Polarity::p, "VDD", nti, parts.fingers(nti, input, "VDD"), column + low / 2);
-    column += low;
-    const int high = parts.fingers(pti, input, "VDD");
-    fingers(Polarity::p, "VDD", pti, high, column);
-    fingers(Polarity::n, "VSS", pti, parts.fingers(pti, input, "VSS"), column + high / 2);
-    return column + high;
+// Width a router pin is worth when a stack chooses its order of columns
+constexpr Coord pin_cost = 250;
+
+// One diffusion strip in the making
+struct Chain {
+    Polarity polarity = Polarity::n;
+    Flavour flavour = Flavour::standard;
+    Coord width = 0;
+    std::vector<layout::Terminal> terminals;
+    std::vector<std::string> gates;
+    std::vector<Coord> lengths;
+    std::vector<int> columns;
+    std::size_t stack = 0;
+    const io::Device* last = nullptr;
+};
+
+struct RowGate {
+    std::size_t chain;
+    std::size_t gate;
+    std::string net;
+};
+
+bool is_n(const io::Device& device) { return device.model.find("nfet") != std::string::npos; }
+
+// A net that only joins two single devices at this one terminal needs no contact
+bool inner_node(const io::Subcircuit& schematic, const std::string& net, const io::Device& a, const io::Device& b) {
+    if (a.m != 1 || b.m != 1) return false;
+    if (std::find(schematic.ports.begin(), schematic.ports.end(), net) != schematic.ports.end()) return false;
+    for (const auto& d : schematic.devices) {
+        if (d.nets[1] == net) return false;
+        if ((d.nets[0] == net || d.nets[2] == net) && d.name != a.name && d.name != b.name) return false;
+    }
+    return true;
+}
+
+// No gate of the strips lies between the two x
+bool same_gap(const std::vector<layout::Strip>& strips, Coord x0, Coord x1) {
+    if (x0 > x1) std::swap(x0, x1);
+    for (const auto& s : strips)
+        for (const auto& g : s.gates)
+            if (g.x1 > x0 && g.x0 < x1) return false;
+    return true;
+}
+
+// Calls visit with every order of columns for the gates of one stack: the index of the n gate and of
+// the p gate in each column, or -1. Gates of one column carry one net.
+void each_alignment(const std::vector<std::string>& n, const std::vector<std::string>& p,
+                    const std::function<void(const std::vector<std::pair<int, int>>&)>& visit) {
+    std::vector<std::pair<int, int>> columns;
+    const int n_count = static_cast<int>(n.size()), p_count = static_cast<int>(p.size());
+    std::function<void(int, int)> extend = [&](int i, int j) {
+        if (i == n_count && j == p_count) {
+            visit(columns);
+            return;
+        }
+        if (i < n_count && j < p_count && n[i] == p[j]) {
+            columns.push_back({i, j});
+            extend(i + 1, j + 1);
+            columns.pop_back();
+        }
+        if (i < n_count) {
+            columns.push_back({i, -1});
+            extend(i + 1, j);
+            columns.pop_back();
+        }
+        if (j < p_count) {
+            columns.push_back({-1, j});
+            extend(i, j + 1);
+            columns.pop_back();
+        }
+    };
+    extend(0, 0);
+}
+
+}  // namespace
+
+int plan_stacks(layout::ColumnPlan& plan, Parts& parts, const std::vector<Stack>& stacks, int column) {
+    const io::Subcircuit& schematic = parts.schematic();
+
+    // CHAINS, one row at a time
+    std::map<Polarity, std::vector<Chain>> chains;
+    // Gates of each stack in each row, in the order drawn
+    std::map<Polarity, std::vector<std::vector<RowGate>>> stack_gates;
+    for (Polarity polarity : {Polarity::n, Polarity::p}) {
+        std::vector<std::pair<const io::Device*, std::size_t>> order;
+        for (std::size_t s = 0; s < stacks.size(); ++s)
+            for (const auto& name : polarity == Polarity::n ? stacks[s].n : stacks[s].p) {
+                const io::Device& device = schematic.device(name);
+                if (is_n(device) != (polarity == Polarity::n))
+                    throw std::runtime_error(schematic.name + ": " + name + " is drawn in the wrong row for a " + device.model);
+                order.push_back({&device, s});
+            }
+
+        auto& list = chains[polarity];
+        auto& gates = stack_gates[polarity];
+        gates.assign(stacks.size(), {});
+        for (std::size_t k = 0; k < order.size(); ++k) {
+            const io::Device& device = *order[k].first;
+            const Flavour flavour = parts.flavour(device);
+            const std::string& drain = device.nets[0];
+            const std::string& source = device.nets[2];
+            auto joins = [&](const Chain& chain, const io::Device& d) {
+                return chain.flavour == parts.flavour(d) && chain.width == d.w;
+            };
+
+            const bool same_stack = k > 0 && order[k - 1].second == order[k].second;
+            std::string start;
+            if (same_stack && joins(list.back(), device) &&
+                (list.back().terminals.back().net == drain || list.back().terminals.back().net == source)) {
+                Chain& chain = list.back();
+                start = chain.terminals.back().net;
+                if (inner_node(schematic, start, *chain.last, device)) chain.terminals.back().contacted = false;
+            } else {
+                // A new strip turns its first device so that it ends on a net the next device can continue
+                // from. A device alone in its strip starts with its source, except a single finger that
+                // opens its stack's row, which turns its drain outward.
+                Chain chain;
+                chain.polarity = polarity;
+                chain.flavour = flavour;
+                chain.width = device.w;
+                chain.stack = order[k].second;
+                start = !same_stack && device.m == 1 ? drain : source;
+                if (k + 1 < order.size() && order[k + 1].second == order[k].second && joins(chain, *order[k + 1].first)) {
+                    const auto& next = order[k + 1].first->nets;
+                    for (const std::string& shared : {source, drain})
+                        if (shared == next[0] || shared == next[2]) {
+                            const std::string& other = shared == source ? drain : source;
+                            start = device.m % 2 == 0 ? shared : other;
+                            break;
+                        }
+                }
+                chain.terminals.push_back({start});
+                list.push_back(chain);
+            }
+
+            Chain& chain = list.back();
+            const std::string& other = start == source ? drain : source;
+            for (int f = 0; f < device.m; ++f) {
+                gates[order[k].second].push_back({list.size() - 1, chain.gates.size(), device.nets[1]});
+                chain.gates.push_back(device.nets[1]);
+                chain.lengths.push_back(device.l);
+                chain.terminals.push_back({f % 2 == 0 ? other : start});
+            }
+            chain.last = &device;
+        }
+        for (auto& chain : list) chain.columns.assign(chain.gates.size(), -1);
+    }
+
+    // COLUMNS, stack by stack: of every order of columns, the one whose strips come out narrowest once
+    // each pin the router must reach is charged as extra width. A pin is a gate contact, or a terminal
+    // that no terminal of the other row meets across the contact row.
+    auto spec_of = [](const Chain& chain) {
+        layout::StripSpec spec{chain.polarity, chain.flavour, 0, chain.width, chain.terminals, {}, {}};
+        for (std::size_t g = 0; g < chain.gates.size(); ++g) spec.gates.push_back({chain.gates[g], chain.lengths[g]});
+        return spec;
+    };
+    const int first = column;
+    for (std::size_t s = 0; s < stacks.size(); ++s) {
+        const auto& n_gates = stack_gates[Polarity::n][s];
+        const auto& p_gates = stack_gates[Polarity::p][s];
+        std::vector<std::string> n_nets, p_nets;
+        for (const auto& g : n_gates) n_nets.push_back(g.net);
+        for (const auto& g : p_gates) p_nets.push_back(g.net);
+
+        // Each order is drawn after the stacks placed so far, with its bridges and gate contacts; one
+        // whose contacts find no room is dropped
+        std::vector<std::pair<int, int>> best;
+        Coord best_cost = 0;
+        each_alignment(n_nets, p_nets, [&](const std::vector<std::pair<int, int>>& order) {
+            for (std::size_t k = 0; k < order.size(); ++k) {
+                const auto [n, p] = order[k];
+                const int local = column - first + static_cast<int>(k);
+                if (n >= 0) chains[Polarity::n][n_gates[n].chain].columns[n_gates[n].gate] = local;
+                if (p >= 0) chains[Polarity::p][p_gates[p].chain].columns[p_gates[p].gate] = local;
+            }
+            layout::ColumnPlan trial;
+            for (Polarity polarity : {Polarity::n, Polarity::p})
+                for (const auto& chain : chains[polarity])
+                    if (chain.stack <= s) {
+                        std::vector<int> columns = chain.columns;
+                        if (chain.stack < s)
+                            for (int& c : columns) c -= first;
+                        trial.add(spec_of(chain), columns);
+                    }
+            layout::Cell scratch;
+            scratch.name = "scratch";
+            std::vector<layout::Strip> drawn;
+            try {
+                drawn = trial.draw(scratch, 0);
+            } catch (const std::logic_error&) {
+                return;
+            }
+            Coord right = 0;
+            int pins = 0, bridges = 0;
+            layout::Router bridging(scratch, scratch.width);
+            for (const auto& strip : drawn) {
+                right = std::max(right, strip.x1());
+                const std::string rail = strip.spec.polarity == Polarity::n ? "VSS" : "VDD";
+                for (const auto& terminal : strip.spec.terminals) pins += terminal.contacted && terminal.net != rail;
+            }
+            for (const auto& n : drawn)
+                for (const auto& p : drawn) {
+                    if (n.spec.polarity != Polarity::n || p.spec.polarity != Polarity::p) continue;
+                    for (std::size_t a = 0; a < n.spec.terminals.size(); ++a)
+                        for (std::size_t b = 0; b < p.spec.terminals.size(); ++b)
+                            if (n.spec.terminals[a].contacted && p.spec.terminals[b].contacted && n.spec.terminals[a].net != "VSS" &&
+                                n.spec.terminals[a].net == p.spec.terminals[b].net &&
+                                same_gap(drawn, n.terminal_x[a], p.terminal_x[b]) && bridging.bridge(n, a, p, b))
+                                ++bridges;
+                }
+            std::vector<const layout::Strip*> all;
+            for (const auto& strip : drawn) all.push_back(&strip);
+            std::vector<layout::GateRun> runs;
+            try {
+                runs = layout::place_gate_contacts(scratch, all);
+            } catch (const std::runtime_error&) {
+                return;
+            }
+            pins += static_cast<int>(runs.size()) - bridges;
+            const Coord cost = right + pin_cost * pins;
+            if (best.empty() || cost < best_cost) {
+                best = order;
+                best_cost = cost;
+            }
+        });
+        if (best.empty()) throw std::runtime_error(schematic.name + ": no order of columns for stack " + std::to_string(s));
+
+        for (std::size_t k = 0; k < best.size(); ++k) {
+            const auto [n, p] = best[k];
+            if (n >= 0) chains[Polarity::n][n_gates[n].chain].columns[n_gates[n].gate] = column + static_cast<int>(k);
+            if (p >= 0) chains[Polarity::p][p_gates[p].chain].columns[p_gates[p].gate] = column + static_cast<int>(k);
+        }
+        column += static_cast<int>(best.size());
+    }
+
+    for (Polarity polarity : {Polarity::n, Polarity::p})
+        for (const auto& chain : chains[polarity]) plan.add(parts.strip(polarity, chain.terminals, chain.gates), chain.columns);
+    return column;
+}
+
+int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, const std::string& suffix,
+                 Inverters inverters, int column) {
+    auto net = [&](const std::string& base) { return base + suffix; };
+    auto device = [&](const std::string& base) { return "XM" + base + suffix; };
+
+    // TOPOLOGY
+    const std::string nti = net("nti"), pti = net("pti");
+    parts.expect(device("nti_n"), nti, input, "VSS");
+    parts.expect(device("nti_p"), nti, input, "VDD");
+    parts.expect(device("pti_n"), pti, input, "VSS");
+    parts.expect(device("pti_p"), pti, input, "VDD");
+    std::vector<Stack> stacks;
+    if (inverters == Inverters::drawn) {
+        parts.expect(device("nti_b_n"), net("nti_b"), nti, "VSS");
+        parts.expect(device("nti_b_p"), net("nti_b"), nti, "VDD");
+        parts.expect(device("pti_b_n"), net("pti_b"), pti, "VSS");
+        parts.expect(device("pti_b_p"), net("pti_b"), pti, "VDD");
+        stacks.push_back({{device("nti_b_n"), device("pti_b_n")}, {device("nti_b_p"), device("pti_b_p")}});
+    }
+
+    // PLACEMENT, from the left: the inverters, the low-threshold devices (NTI pull-down under PTI
+    // pull-up) and the long weak ones (PTI pull-down under NTI pull-up), so that the decoder's
+    // low-threshold gates take one lvtn piece and one hole in hvtp
+    stacks.push_back({{device("nti_n")}, {device("pti_p")}});
+    stacks.push_back({{device("pti_n")}, {device("nti_p")}});
+    return plan_stacks(plan, parts, stacks, column);
 }
 
 void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, const std::vector<const layout::Strip*>& fixed,
@@ -294,8 +491,8 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
     std::vector<const layout::Strip*> all;
     for (const auto& s : strips) all.push_back(&s);
 
-    // An n and a p strap of one net that line up cross the contact row in li1, before any gate contact
-    // takes the row
+    // An n and a p strap of one net between the same two columns cross the contact row in li1, before
+    // any gate contact takes the row
     layout::Router router(cell, cell.width);
     for (const auto& n : strips)
         for (const auto& p : strips) {
@@ -304,7 +501,7 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
                 for (std::size_t b = 0; b < p.spec.terminals.size(); ++b)
                     if (n.spec.terminals[a].contacted && p.spec.terminals[b].contacted &&
                         n.spec.terminals[a].net == p.spec.terminals[b].net && n.spec.terminals[a].net != "VSS" &&
-                        n.spec.terminals[a].net != "VDD" && n.terminal_x[a] == p.terminal_x[b])
+                        n.spec.terminals[a].net != "VDD" && same_gap(strips, n.terminal_x[a], p.terminal_x[b]))
                         router.bridge(n, a, p, b);
         }
     auto runs = layout::place_gate_contacts(cell, all);
@@ -320,9 +517,15 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
     // THRESHOLD MARKERS
     std::vector<const layout::Strip*> every = all;
     every.insert(every.end(), fixed.begin(), fixed.end());
+    // lvtn spans each low-threshold strip from its first gate to its last, so no contact between them
+    // sits half under hvtp
     std::vector<Rect> lvt_gates, hvt_gates, other_gates;
     for (const auto* s : every) {
-        auto& list = s->spec.flavour == Flavour::lvt ? lvt_gates : s->spec.flavour == Flavour::hvt ? hvt_gates : other_gates;
+        if (s->spec.flavour == Flavour::lvt) {
+            lvt_gates.push_back(s->gate_area());
+            continue;
+        }
+        auto& list = s->spec.flavour == Flavour::hvt ? hvt_gates : other_gates;
         for (const auto& g : s->gates) list.push_back({g.x0, s->diff.y0, g.x1, s->diff.y1});
     }
     draw_markers(cell, cell.width, lvt_gates, hvt_gates, other_gates);

@@ -37,17 +37,14 @@ public:
 
     const io::Device& expect(const std::string& name, const std::string& drain, const std::string& gate,
                              const std::string& source);
-    void single_finger(const io::Device& device) const;
-    // Fingers of the device between two nets on a gate, whichever of the two is its drain
-    int fingers(const std::string& terminal, const std::string& gate, const std::string& other) const;
     // A strip through the schematic: the gate between two terminals takes one finger of the one device
     // that the schematic puts there, and the strip takes its width and flavour from those devices
     layout::StripSpec strip(layout::Polarity polarity, const std::vector<layout::Terminal>& terminals,
                             const std::vector<std::string>& gates);
     layout::Flavour flavour(const io::Device& device) const;
-    void same_flavour(const std::vector<const io::Device*>& devices, const std::string& where) const;
     // Every device of the schematic must have been taken
     void all_taken() const;
+    const io::Subcircuit& schematic() const { return schematic_; }
 
 private:
     const io::Subcircuit& schematic_;
@@ -61,27 +58,8 @@ void band_contact(layout::Cell& cell, const std::string& net, Coord x, const std
 // li1 from a gate contact's pad at x down or up to an mcon on a met1 track
 void li_drop(layout::Cell& cell, const std::string& net, Coord x, Coord track);
 
-// met1 from an mcon on a gate contact's pad at x to a track
-void band_mcon_to_track(layout::Cell& cell, const std::string& net, Coord x, Coord track);
-
 // Lengthens a terminal's li1 strap so that it holds an mcon on a track
 void extend_strap(layout::Cell& cell, const layout::Strip& strip, std::size_t terminal, Coord track);
-
-struct Inverter {
-    layout::Strip n;
-    layout::Strip p;
-    Coord right = 0;
-    Coord out_x = 0;
-    geom::Rect out_column;
-};
-
-// An n and a p device on one gate net, rails on the left, the output li1 column on the right
-Inverter stacked_inverter(layout::Cell& cell, Coord x0, const Parts& parts, const io::Device& n, const io::Device& p,
-                          const std::string& in, const std::string& out);
-
-// The fingers of one device: source, gate, drain, gate, source, ...
-layout::StripSpec fingers(layout::Polarity polarity, layout::Flavour flavour, Coord x0, const io::Device& device,
-                          const std::string& source, const std::string& drain, const std::string& gate);
 
 // OUTPUT STAGE of a ternary output: a pull-up, a pull-down and two series pairs to VMID, on two strips
 // that share two gate columns, with the output's terminals between them
@@ -116,8 +94,24 @@ OutputStage draw_output_stage(layout::Cell& cell, Parts& parts, const OutputNets
 
 // COLUMN-PLANNED CELLS
 
-// One input's NTI and PTI, each pair stacked on its own columns; returns the next free column
-int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, int column);
+// Devices that share a run of columns, each row's in the order they are drawn
+struct Stack {
+    std::vector<std::string> n;
+    std::vector<std::string> p;
+};
+
+// Lays each row's devices out finger by finger, sharing diffusion with the device before wherever net,
+// width and flavour agree; a stack starts fresh strips. The columns of each stack follow those of the
+// one before, in the order whose strips, bridges and gate contacts come out narrowest once each router
+// pin is charged as width. Returns the next free column.
+int plan_stacks(layout::ColumnPlan& plan, Parts& parts, const std::vector<Stack>& stacks, int column);
+
+enum class Inverters { left_out, drawn };
+
+// One input's decoder, an NTI and a PTI, and on request the inverters of their outputs, named and
+// netted as in the schematic with the suffix appended (_A, _B, or none). Returns the next free column.
+int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, const std::string& suffix,
+                 Inverters inverters, int column);
 
 // Gate contacts, output bridges and routing of a column-planned cell, then its markers, frame and pins.
 // The planned strips are routed; the fixed ones are wired already and take part in markers only; exits

@@ -18,27 +18,28 @@ layout::Cell tmin(const io::Subcircuit& schematic) {
     // p side, two_b pulls up and zero pulls down
     const OutputStage stage = draw_output_stage(cell, parts, {"Y", "zero_b", "two_b", "zero", "two", "mid_n", "mid_p"});
 
-    // ZERO AND TWO, with the NOR gates between the two decoders so that neither decoder's outputs cross
-    // the other
+    // INVERTERS
     plan.add(parts.strip(Polarity::n, {{"zero"}, {"VSS"}, {"two_b"}}, {"zero_b", "two"}), {0, 1});
     plan.add(parts.strip(Polarity::p, {{"zero"}, {"VDD"}, {"two_b"}}, {"zero_b", "two"}), {0, 1});
-    const int nor = plan_decoder(plan, parts, "B", 2);
+
+    // DECODER OF B
+    const int nor = plan_decoder(plan, parts, "B", "_B", Inverters::left_out, 2);
+
+    // ZERO AND TWO, with the NOR gates between the decoders so that neither decoder's outputs cross the other
     plan.add(parts.strip(Polarity::n, {{"VSS"}, {"zero_b"}, {"VSS"}, {"two"}, {"VSS"}}, {"nti_B", "nti_A", "pti_A", "pti_B"}),
              {nor, nor + 1, nor + 2, nor + 3});
     plan.add(parts.strip(Polarity::p, {{"zero_b"}, {"zero_series", false}, {"VDD"}, {"two_series", false}, {"two"}},
                          {"nti_B", "nti_A", "pti_A", "pti_B"}),
              {nor, nor + 1, nor + 2, nor + 3});
-    plan_decoder(plan, parts, "A", nor + 4);
 
-    // The NOR gates' contacts, straps and decoder outputs all meet here, so their columns get room for
-    // a met2 jump beside each
-    for (int k = 1; k < 4; ++k) plan.gap_before(nor + k, contact_pitch + 2 * layout::row::site);
+    // DECODER OF A
+    plan_decoder(plan, parts, "A", "_A", Inverters::left_out, nor + 4);
 
     parts.all_taken();
 
-    Coord left = stage.right + tech::rule::difftap_3;
-    left = std::max(left, stage.p.gates.back().x1 + tech::rule::lvtn_9 - end_terminal);
-    auto strips = plan.draw(cell, left);
+    plan.beside(stage.n);
+    plan.beside(stage.p);
+    auto strips = plan.draw(cell, stage.right + tech::rule::difftap_3);
     const geom::Rect y_pad{stage.out_column.x0, layout::row::gate_contact_bottom, stage.out_column.x1,
                            layout::row::gate_contact_top};
     finish_cell(cell, plan.sites(), strips, {&stage.n, &stage.p}, stage.exits, {"A", "B"},
