@@ -44,18 +44,33 @@ fingers; likewise the NTI pull-down keeps above y 0.37 um with fingers of 0.50 u
 
 ## Layout
 
-The cell is 26 sites, 11.96 by 2.72 um. From the left: the output stage beside the VMID stub, the
-inverters of pti and nti, the low-threshold column (NTI pull-down under PTI pull-up), and the two long
-weak devices.
+From the left: the output stage beside the VMID stub, then A's decoder as one group of the column
+planner, in three stacks.
+
+| stack | n row | p row |
+|---|---|---|
+| inverters | nti_b_n and pti_b_n, sharing VSS | nti_b_p and pti_b_p, sharing VDD |
+| low threshold | NTI pull-down, its fingers on one strip | PTI pull-up |
+| long weak | PTI pull-down | NTI pull-up |
 
 - Both output strips share the nti_b and pti_b gate columns, with the Y terminals between them, so Y
   crosses the gate contact row as one li1 column and is the output pin.
-- Each gate net leaves the gate contact row by li1 over uncontacted diffusion or an empty row, onto one
-  of five met1 tracks: nti_b and nti over the n row, pti, pti_b and VMID over the p row.
+- Each gate net of the stage leaves the gate contact row by li1 over uncontacted diffusion or an empty
+  row, onto one of five met1 tracks: nti_b and nti over the n row, pti, pti_b and VMID over the p row.
 - The n side of VMID joins the stub just above its foot; the p side comes over the top track.
-- hvtp runs flush to both sides and along the whole top edge, with a hole around each group of
-  low-threshold devices. Low-threshold gates keep lvtn.9 from every hvt pfet gate, 0.40 um from each
-  side, and below y 2.16 um, which keeps lvtn.9 across the VDD rail from a mirrored row.
+- nti_b leaves the inverters at their left end and pti_b at their right, each crossing the gate
+  contact row in li1 between its two drains. nti_b runs to the stage on the n tracks, with a step
+  along the gate contact row, and pti_b on the middle p track.
+- The NTI pull-down's drains and the NTI pull-up's drain meet in li1 across the contact row between
+  the two decoder stacks, and nti runs from there to the stage on the lower n track. The nti
+  inverter's gate takes its poly from the stage's nti gate contact.
+- pti runs on the upper n track from the PTI pull-down, taking in the PTI pull-up and the pti
+  inverter's gate contact, and then on met2 along the lower p track to the stage.
+- The gates of A in both decoder stacks form one run with one gate contact, which is the pin A.
+- hvtp runs flush to both sides and along the whole top edge, with a hole around the stage's pfets and
+  one around the decoder's low-threshold stack. Low-threshold gates keep lvtn.9 from every hvt pfet
+  gate, 0.40 um from each side, and below y 2.16 um, which keeps lvtn.9 across the VDD rail from a
+  mirrored row.
 
 ## Results
 

@@ -56,14 +56,27 @@ from the decode it loads, and `sti_dc` holds for them. Every size was simulated 
 
 ## Layout
 
-The cell is 54 sites, 24.84 by 2.72 um. From the left: the output stage beside the VMID stub, the
-inverters of zero_b and two, B's decoder, the two NOR gates, and A's decoder. The NOR gates sit
-between the decoders so that neither decoder's outputs cross the other.
+From the left: the output stage beside the VMID stub, the inverters of zero_b and two, B's decoder,
+the two NOR gates, and A's decoder. The NOR gates sit between the decoders so that neither decoder's
+outputs cross the other.
 
-- The output stage is drawn by the same code as STI's.
-- The rest is placed by column: gates of one net in the n and p rows share a column and one gate
-  contact, and each column keeps the flavour spacings (lvtn.3a, lvtn.9, hvtp.4) to its neighbours.
-- The cell's router joins every net over six met1 tracks and met2, as described in Views.
+| group | n row | p row |
+|---|---|---|
+| inverters | zero_n and two_b_n, sharing VSS | zero_p and two_b_p, sharing VDD |
+| decoder of B, then of A | NTI pull-down, then PTI pull-down | PTI pull-up, then NTI pull-up |
+| NOR gates | one strip: the four pull-downs, each output between its pair | one strip: both series pairs, sharing VDD in the middle |
+
+- The output stage is drawn by the same code as STI's, and each decoder is STI's decoder group
+  without the inverters, so nti and pti are made where STI makes them.
+- zero leaves the inverters at their left end and two_b at their right, each crossing the gate
+  contact row in li1, and runs to the stage: zero on the middle p track, two_b on the lower n track.
+- zero_b and two run back from the NOR gates over B's decoder, on the p tracks and met2, to their
+  inverters and the stage.
+- nti_B reaches the NOR gates on the lower n track and pti_B on the lower p track. nti_A and pti_A come
+  from the middle of A's decoder on the n tracks and cross to the NOR gates partly on met2.
+- Each NOR input has its own gate contact in the contact row, in the order nti_B, nti_A, pti_A,
+  pti_B, and the gates of A and of B each form one run whose contact is the pin.
+- The rest is placed and routed by column as described in Views.
 
 ## Results
 

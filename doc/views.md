@@ -41,17 +41,31 @@ layers it draws; a cell that fails is not written and the message names the rule
 
 ## Placement and routing inside a cell
 
-STI's layout is drawn device by device. Larger cells reuse its output stage and place the rest by
-column:
+Each ternary cell draws its output stage beside the VMID stub with code of its own and places the
+rest by column:
 
 - A cell lists its diffusion strips, each a run of terminals and gates, and gives every gate a column.
   Gates in one column line up in the n and p rows and carry one net, so they share one gate contact.
+- A group of devices is given as stacks, each naming the devices of the n row and of the p row in the
+  order they are drawn. A device's fingers share diffusion with the device before wherever net, width
+  and flavour agree, and each stack starts new strips. Of every order of a stack's columns we keep
+  the narrowest, counting each pin the router must reach as extra width.
+- One input's decoder is such a group, placed by `plan_decoder`: the inverters of nti and pti where
+  the cell uses nti_b and pti_b, then the low-threshold stack (NTI pull-down under PTI pull-up), then
+  the long weak stack (PTI pull-down under NTI pull-up). Every width, length, finger count and flavour
+  comes from the schematic.
 - The columns are placed left to right as close as the diffusion, the gate contact pitch and the
-  flavour spacings (lvtn.3a, lvtn.9, hvtp.4, also across the rows) allow. A column where an n and a p
-  terminal of one net cross the contact row gets room for the li1 between them.
+  flavour spacings (lvtn.3a, lvtn.9, hvtp.4, also across the rows and from the output stage) allow.
+  Where an n and a p terminal of one net fall between the same two columns, li1 joins them across the
+  contact row, with a jog where they do not line up, and the gate contacts on either side get room
+  to step clear of it.
 - The router then joins each net over six met1 tracks (two over the n row, one along the gate contact
-  row, three over the p row) and met2 between them. A pin is reached by lengthening its li1 strap, by
-  li1 from a gate contact, or by an mcon on the contact.
+  row, three over the p row) and met2 along and across them. A pin is reached by lengthening its li1
+  strap, by li1 from a gate contact, or by an mcon on the contact. Pins that li1 already joins are
+  reached as one.
+- met2 costs as much as met1 along a track, so a net that crosses a busy stretch takes met2 over it and
+  leaves met1 to the pins there. No met2 comes within its spacing of the VMID stub, and a signal's met2
+  is an obstruction in the LEF, so the stub is the cell's only met2 pin.
 - Nets are routed one at a time by the cheapest path. Where no clean path exists, nets may share room
   for a while, at a price that grows with each pass and where sharing happened before, until none
-  does. After 60 passes the cell is given up and the message names the nets that still share.
+  does. After 100 passes the cell is given up and the message names the nets that still share.
