@@ -29,7 +29,7 @@ state, so a settled Y sits on its supply and draws no current.
 |---|---|---|---|
 | NTI pull-down | nfet_01v8_lvt | 0.50 / 0.25 | 3 |
 | NTI pull-up | pfet_01v8_hvt | 0.42 / 2.0 | 1 |
-| PTI pull-up | pfet_01v8_lvt | 0.65 / 0.35 | 3 |
+| PTI pull-up | pfet_01v8_lvt | 0.65 / 0.35 | 1 |
 | PTI pull-down | nfet_01v8 | 0.42 / 4.0 | 1 |
 | inverters | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 |
 | pull-up to VDD, p pair to VMID | pfet_01v8_lvt | 0.65 / 0.35 | 1 |
@@ -39,8 +39,9 @@ We started from the plan's second sizing. The PTI pull-down sets nearly all of t
 A at VMID, which falls as 1/L, so it stays long. The VMID pfets are low-threshold: near VMID an hvt pfet
 has little gate drive, and in our sizing runs on the schematic, which were not kept, a step from 2 into
 the middle band settled about twice as slowly at ss with hvt pfets. Low-threshold
-pfets must stay below y 2.16 um (see Layout), so they are 0.65 um wide and the PTI pull-up has three
-fingers; likewise the NTI pull-down keeps above y 0.37 um with fingers of 0.50 um.
+pfets must stay below y 2.16 um (see Layout), so they are 0.65 um wide, and the energy study left the
+PTI pull-up at one finger of that width; likewise the NTI pull-down keeps above y 0.37 um with fingers
+of 0.50 um.
 
 ## Layout
 
