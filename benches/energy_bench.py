@@ -304,6 +304,8 @@ class Result:
     energy_op_regulated_j: float = 0.0
     worst_delay_s: float = 0.0
     worst_settle_s: float = 0.0
+    # Input levels in % of VDD before and after the step that settles last
+    worst_settle_step: tuple = ()
 
 
 def supply_of(folder, unit, spec):
@@ -385,9 +387,16 @@ def analyse(folder, unit, spec, walk, vdd, transient_folder=None):
         for pin, column in zip(spec.outputs, outs):
             first, last = spec.function[pin](*first_trits), spec.function[pin](*last_trits)
             percents = [100 * v / vdd for v in data[column]]
-            settled = waveform.settle_time(times, percents, last, start, stop)
-            settles.append(settled - edge)
-            if first == last or not (first_nominal and last_nominal):
+            nominal = first_nominal and last_nominal
+            try:
+                settles.append((waveform.settle_time(times, percents, last, start, stop) - edge, before, after))
+            except waveform.WaveformError:
+                # A band-edge step that does not settle within its window is slower than any limit, and the
+                # rest of the walk still gives the energy and delay figures
+                if nominal:
+                    raise
+                settles.append((math.inf, before, after))
+            if first == last or not nominal:
                 continue
             moved = waveform.transition(times, percents, first, last, start, stop)
             record["arcs"][pin] = {"from": first, "to": last, "delay_s": moved.crossed_at - edge,
@@ -417,7 +426,8 @@ def analyse(folder, unit, spec, walk, vdd, transient_folder=None):
     if not arcs:
         raise BenchError("no output moved over the walk")
     result.worst_delay_s = max(arc["delay_s"] for arc in arcs)
-    result.worst_settle_s = max(settles)
+    result.worst_settle_s, first_levels, last_levels = max(settles, key=lambda entry: entry[0])
+    result.worst_settle_step = (first_levels, last_levels)
     return result
 
 

@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import csv
 import datetime
+import math
 import os
 import re
 import shutil
@@ -275,8 +276,11 @@ def reasons_against(results):
                     reasons.append(f"{corner}: {name} switches at {point:.2f}% of VDD, outside {low:g} to {high:g}%")
         reasons += [f"{corner}: {miss} is outside its output band" for miss in result.band_misses]
         if result.worst_settle_s > energy_bench.CYCLE_S:
-            reasons.append(f"{corner}: Y takes {1e9 * result.worst_settle_s:.2f} ns to settle in its band after a step "
-                           f"of A, longer than a {1e9 * energy_bench.CYCLE_S:g} ns cycle")
+            step = " to ".join(f"{levels[0]:g}" for levels in result.worst_settle_step) if result.worst_settle_step else "?"
+            took = ("does not settle in its band within the step" if math.isinf(result.worst_settle_s) else
+                    f"takes {1e9 * result.worst_settle_s:.2f} ns to settle in its band")
+            reasons.append(f"{corner}: Y {took} after A steps from {step}% of VDD, longer than a "
+                           f"{1e9 * energy_bench.CYCLE_S:g} ns cycle")
     return reasons
 
 
@@ -514,6 +518,8 @@ def csv_rows(sizings, results, verdicts):
             row["energy_op_regulated_fj"] = f"{1e15 * result.energy_op_regulated_j:.4f}"
             row["worst_delay_ps"] = f"{1e12 * result.worst_delay_s:.2f}"
             row["worst_settle_ps"] = f"{1e12 * result.worst_settle_s:.2f}"
+            if result.worst_settle_step:
+                row["worst_settle_step_pct"] = " to ".join(f"{levels[0]:g}" for levels in result.worst_settle_step)
             for record in result.steps:
                 name = transition_name(record)
                 row[f"{name}_switching_fj"] = f"{1e15 * record['switching_j']:.4f}"

@@ -137,7 +137,7 @@ def test_undrawable_at_each_limit(role, device, drawable):
 
 def corner(nti=(25.0, 25.0), pti=(75.0, 75.0), misses=(), settle=2e-9):
     return energy_bench.Result(1.8, nti_switch_pct=list(nti), pti_switch_pct=list(pti), band_misses=list(misses),
-                               worst_settle_s=settle)
+                               worst_settle_s=settle, worst_settle_step=((0.0,), (85.0,)))
 
 
 def both(**changes):
@@ -176,8 +176,14 @@ def test_band_miss():
 @pytest.mark.parametrize("settle, counts", [(9.99e-9, True), (10.01e-9, False)])
 def test_settle_against_the_cycle(settle, counts):
     reasons = energy_study.reasons_against(both(ss=corner(settle=settle)))
-    slow = "ss: Y takes 10.01 ns to settle in its band after a step of A, longer than a 10 ns cycle"
+    slow = "ss: Y takes 10.01 ns to settle in its band after A steps from 0 to 85% of VDD, longer than a 10 ns cycle"
     assert reasons == ([] if counts else [slow])
+
+
+def test_step_that_never_settles():
+    reasons = energy_study.reasons_against(both(tt=corner(settle=float("inf"))))
+    assert reasons == ["tt: Y does not settle in its band within the step after A steps from 0 to 85% of VDD, "
+                       "longer than a 10 ns cycle"]
 
 
 def test_failed_corner():

@@ -189,3 +189,16 @@ def test_same_level_twice_fails():
 def test_no_samples_fails():
     with pytest.raises(waveform.WaveformError):
         waveform.window([], [], 0, 1)
+
+
+# SETTLING AFTER A BAND-EDGE STEP
+
+def test_settle_time_is_the_last_entry_into_the_band():
+    # Y enters the level-1 band at 45% (0.9 ns), leaves it again and comes back at 55% (2.5 ns)
+    settled = waveform.settle_time([0, 1, 2, 3, 4], [0, 50, 60, 50, 50], 1, 0, 4)
+    assert settled == pytest.approx(2.5)
+
+
+def test_settle_time_fails_where_the_output_ends_outside_the_band():
+    with pytest.raises(waveform.WaveformError):
+        waveform.settle_time([0, 1, 2, 3, 4], [0, 50, 60, 56, 56], 1, 0, 4)
