@@ -201,37 +201,51 @@ def cell_deck(name):
 
 # READING NGSPICE OUTPUT
 
-def read_table(path, names):
-    """{vector name: [values]} of a wrdata file written with one scale column and vector names."""
+# A study reads one transient file once for each of its sizings, so each file is parsed once
+_TABLES = {}
+
+
+def parse_table(path):
+    """(header, rows) of a wrdata file, every value checked; parsed once for each state of the file."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path.name}")
+    stamp = path.stat()
+    key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    if key in _TABLES:
+        return _TABLES[key]
     rows = path.read_text(errors="replace").splitlines()
     if not rows:
         raise BenchError(f"{path.name} is empty")
     header = [h.lower() for h in rows[0].split()]
-    columns = {}
-    for name in names:
-        hits = [k for k, h in enumerate(header) if h == name.lower()]
-        if len(hits) != 1:
-            raise BenchError(f"{path.name} has no column {name}")
-        columns[name] = hits[0]
-    data = {name: [] for name in ["scale", *names]}
+    values = []
     for number, row in enumerate(rows[1:], start=2):
         fields = row.split()
         if len(fields) != len(header):
             raise BenchError(f"{path.name}, line {number}: {len(fields)} fields where the header has {len(header)}")
         try:
-            values = [float(f) for f in fields]
+            numbers = [float(f) for f in fields]
         except ValueError:
             raise BenchError(f"{path.name}, line {number}: cannot read '{row.strip()[:60]}'") from None
-        if not all(math.isfinite(v) for v in values):
+        if not all(math.isfinite(v) for v in numbers):
             raise BenchError(f"{path.name}, line {number}: a value is not finite")
-        data["scale"].append(values[0])
-        for name, column in columns.items():
-            data[name].append(values[column])
-    if len(data["scale"]) < 2:
-        raise BenchError(f"{path.name} holds fewer than two points")
+        values.append(numbers)
+    _TABLES.clear()
+    _TABLES[key] = (header, values)
+    return header, values
+
+
+def read_table(path, names):
+    """{vector name: [values]} of a wrdata file written with one scale column and vector names."""
+    header, values = parse_table(path)
+    data = {"scale": [row[0] for row in values]}
+    for name in names:
+        hits = [k for k, h in enumerate(header) if h == name.lower()]
+        if len(hits) != 1:
+            raise BenchError(f"{Path(path).name} has no column {name}")
+        data[name] = [row[hits[0]] for row in values]
+    if len(values) < 2:
+        raise BenchError(f"{Path(path).name} holds fewer than two points")
     return data
 
 

@@ -32,8 +32,11 @@ def draw(results, out, identity, chosen):
                          label=None if legend in shown else legend)
             shown.add(legend)
             if row["sizing"] == chosen:
-                axis.annotate(chosen, (float(row["worst_delay_ps"]) / 1000, float(row["energy_op_fj"])),
-                              textcoords="offset points", xytext=(6, 6), fontsize=8)
+                point = (float(row["worst_delay_ps"]) / 1000, float(row["energy_op_fj"]))
+                axis.scatter(*point, marker="o", s=140, facecolors="none", edgecolors="black", linewidths=1.2,
+                             label=None if "chosen" in shown else "chosen")
+                shown.add("chosen")
+                axis.annotate(chosen, point, textcoords="offset points", xytext=(8, -14), fontsize=8)
         axis.set_title(label, fontsize=10)
         axis.set_xlabel("worst delay into a fanout of two, ns")
         axis.grid(True, linewidth=0.3)

@@ -87,8 +87,8 @@ XMpti_b_p pti_b pti_half VDD VPB pti_shift
 XMpti_p pti pti_half_b VDD VPB pti_shift
 XMpti_b_keep pti_b pti VSS VNB pti_keep
 XMpti_keep pti pti_b VSS VNB pti_keep""",
-    # Each keeper runs through a limiter gated like the opposite input, which is only half on while that
-    # input pulls, so keepers need not be weak and neither output edge waits on a weak device.
+    # Each keeper runs through a limiter gated like the input on its own side, which is only half on while
+    # that input pulls, so keepers need not be weak and neither output edge waits on a weak device.
     "limited": """\
 XMnti_b_n nti_b nti_half VSS VNB nti_shift
 XMnti_n nti nti_half_b VSS VNB nti_shift

@@ -180,8 +180,11 @@ The findings keep the reviewer's numbers, which follow on from those of the firs
        band for longer than its own 20 to 80% slew, or when it reverses. Only such arcs are timed at the
        midpoint next to the final level. Every other 0-2 arc is timed at VDD/2, and every arc at its
        last crossing.
-     - pytest cases of each kind of waveform in ``tests/test_energy_waveforms.py``, and the plain arc
-       decks when built (pending ``library:char:delay_thresholds``)
+     - ``benches/waveform.py``, which the energy study and its signoff benches use, and pytest cases of
+       each kind of waveform in ``tests/test_energy_waveforms.py``. A 20 to 80% slew taken across a
+       pause contains the pause, so we compare the time in the third level's band with the rest of that
+       edge. The characteriser and the plain arc decks are not built, pending
+       ``library:char:delay_thresholds``
    * - 13
      - With half-rail decoders, a model load took 8.5 to 9 s and a 10 ns transient at ss took 1.0 s on a
        96-device decoder netlist. THA alone (2 inputs, 6 transitions, 3 side states, 9 grid points, 324
@@ -190,4 +193,5 @@ The findings keep the reviewer's numbers, which follow on from those of the firs
      - medium
      - The CI stage table is measured again on the extracted THA and TDFFRS once the decoder is chosen,
        and side states that do not change a result are left out.
-     - the characterisation stage is not built; pending ``library:view:liberty``
+     - the energy study kept the ratioed decoder, so the 96-device half-rail netlist of this case does
+       not arise; the characterisation stage is not built, pending ``library:view:liberty``

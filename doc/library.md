@@ -8,11 +8,16 @@ its layout is still open. The rest are rows of `signoff/pending`.
 | cell | function | sites | area (um2) | note |
 |---|---|---|---|---|
 | STI | Y = 2 - A | 26 | 32.53 | doc/sti.md |
-| TMIN | Y = min(A, B) | 54 | 67.57 | doc/tmin.md |
+| TMIN | Y = min(A, B) | 46 | 57.56 | doc/tmin.md |
 | THA | S = (A + B) mod 3, C = floor((A + B) / 3) | not drawn | | doc/tha.md |
 
 The areas are the figures of `signoff run signoff/optern.toml` in the `make check` of the commit that
 adds this table.
+
+Each input of a ternary cell has the decoder that the energy study chose, drawn as one group of the
+column planner: the paper's NTI and PTI with one low-threshold finger on the PTI pull-up, and two
+inverters where the cell needs nti_b and pti_b. The note Energy study of the decoders gives the
+families, the sizings and why the ratioed family stayed.
 
 ## Truth tables
 

@@ -80,22 +80,28 @@ the netlist that `signoff extract` writes from the layout.
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
 |---|---|---|---|
-| NTI switching point, % of VDD | 28.60 | 29.36 | 15 to 35 |
-| PTI switching point, % of VDD | 74.82 | 75.88 | 65 to 85 |
-| current from VDD, A at VMID, uA | 1.413 | 0.681 | above 0, a measured value |
+| NTI switching point, % of VDD, up and down | 28.60 | 29.36 | 15 to 35 |
+| PTI switching point, % of VDD, up and down | 68.11 | 69.19 | 65 to 85 |
+| current from VDD, A at 0, nA | 1.36 | 3.80 | above 0, a measured value |
+| current from VDD, A at VMID, uA | 1.412 | 0.681 | above 0, a measured value |
+| current from VDD, A at 65% of VDD, uA | 3.952 | 2.017 | above 0, a measured value |
+| current from VDD, A at VDD, nA | 5.00 | 13.65 | above 0, a measured value |
 | current out of VMID, A at VMID, uA | -0.0013 | -0.0038 | none, never a credit |
 | highest output meant as 0, % of VDD | 0.0002 | 0.0010 | 5 |
-| largest distance from VMID, % of VDD | 0.0022 | 0.0145 | 5 |
+| largest distance from VMID, % of VDD | 0.0035 | 0.0183 | 5 |
 | lowest output meant as 2, % of VDD | 99.9995 | 99.9977 | 95 |
 | truth errors (31 samples) | 0 | 0 | 0 |
+| energy per operation at 100 MHz, fJ | 26.54 | 18.00 | above 0, a measured value |
+| the same with VMID drawn from VDD, fJ | 29.50 | 20.26 | above 0, a measured value |
 
-The cell's area is 32.53 um2. The first sizing of the architecture plan (section Devices and corners)
-drew 6.7 uA from VDD at tt with A at VMID; this one draws 1.41 uA. The negative VMID current is the leakage of the low-threshold pull-up flowing into
-VMID through the pass pairs.
+The cell's area is 32.53 um2. The static current peaks with A at the 65% band edge, where the PTI
+pull-up is still on and the PTI pull-down is well on. The negative VMID current is the leakage of the
+low-threshold pull-up flowing into VMID through the pass pairs. The note Energy study of the
+decoders, section STI and TMIN before and after, compares these figures with the cell as drawn before.
 
 ## Open
 
 - Liberty, arcs and a datasheet wait for the characteriser.
 - signoff's logic check cannot drive a three-level pin, so `sti_truth` stands in (a 'tool:' row).
-- A Y rising from 0 to 2 pauses at VMID and crosses 3VDD/4 about 325 ps after VDD/2 at tt (bench
-  `sti_pause`), which the characteriser's thresholds must take into account.
+- A Y rising from 0 to 2 crosses 3VDD/4 282 ps after VDD/2 at tt (bench `sti_pause`). Its edge is slow
+  enough that the delay rule times it at VDD/2, so the characteriser must apply the same rule.

@@ -1,7 +1,7 @@
 # THA, the ternary half adder
 
 S = (A + B) mod 3 and C = floor((A + B) / 3). The schematic follows Appendix A.2 of the ternary TLG
-paper. Each input has STI's decoder and two inverters, which give four decodes: nti (input is 0),
+paper. Each input has STI's decoder with its two inverters, which give four decodes: nti (input is 0),
 nti_b (input is not 0), pti (input is not 2) and pti_b (input is 2). Series chains of decodes then pull
 each output to VSS, VMID or VDD, one chain for each input pair that sets that level.
 
@@ -43,8 +43,7 @@ C into `low_max_pct` and `mid_dev_pct`.
 
 | device | model | w / l (um) | fingers |
 |---|---|---|---|
-| decoders | as STI | as STI | as STI |
-| decode inverters | nfet_01v8, pfet_01v8_lvt | 0.65 / 0.15, 0.65 / 0.35 | 1 |
+| decoders with their inverters | as STI | as STI | as STI |
 | chains, n side | nfet_01v8 | 0.65 / 0.15 | 1 |
 | chains, p side | pfet_01v8_lvt | 0.65 / 0.35 | 1 |
 | p chains to VMID for 0 1 and 1 0 | pfet_01v8_lvt | 0.65 / 0.35 | 2 |
@@ -57,17 +56,21 @@ elsewhere only loaded the weak NTI and PTI outputs further.
 ## Results on the schematic
 
 The layout is not drawn yet, so signoff has no extracted netlist to judge. We ran the benches on the
-schematic with `signoff sim signoff/optern.toml tha_truth --corner tt --schematic`, the same for
-`tha_dc`, and both again at ss, in a copy of the project that lists THA as a cell. This is no sign-off.
+schematic of the commit that adds this table, with `signoff sim signoff/optern.toml tha_truth --corner
+tt --schematic`, the same for `tha_dc`, and both again at ss, in a copy of the project that lists THA
+as a cell. This is no sign-off.
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
 |---|---|---|---|
-| highest output meant as 0, % of VDD | 0.0021 | 0.0080 | 5 |
-| largest distance from VMID, % of VDD | 0.012 | 0.056 | 5 |
-| lowest output meant as 2, % of VDD | 99.976 | 99.931 | 95 |
+| highest output meant as 0, % of VDD | 0.0021 | 0.0081 | 5 |
+| largest distance from VMID, % of VDD | 0.60 | 0.39 | 5 |
+| lowest output meant as 2, % of VDD | 99.986 | 99.945 | 95 |
 | truth errors (48 steps) | 0 | 0 | 0 |
-| current from VDD, both inputs at VMID, uA | 2.835 | 1.387 | none |
-| current out of VMID, both inputs at VMID, uA | -0.0056 | -0.0157 | none, never a credit |
+| current from VDD, both inputs at VMID, uA | 2.827 | 1.371 | none |
+| current out of VMID, both inputs at VMID, uA | -0.0058 | -0.0160 | none, never a credit |
+
+The largest distance from VMID comes where an input sits at 65% of VDD, 3% of VDD below the PTI switching
+point of the chosen decoder, so that input's pti has not reached VDD and S settles a little off VMID.
 
 ## Layout
 

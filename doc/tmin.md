@@ -86,14 +86,18 @@ the netlist that `signoff extract` writes from the layout.
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
 |---|---|---|---|
 | highest output meant as 0, % of VDD | 0.0002 | 0.0010 | 5 |
-| largest distance from VMID, % of VDD | 0.0017 | 0.0129 | 5 |
+| largest distance from VMID, % of VDD | 0.0017 | 0.0128 | 5 |
 | lowest output meant as 2, % of VDD | 99.9995 | 99.9977 | 95 |
 | truth errors (50 steps) | 0 | 0 | 0 |
-| current from VDD, both inputs at VMID, uA | 2.825 | 1.359 | above 0, a measured value |
+| current from VDD, both inputs at 0, nA | 2.52 | 6.89 | above 0, a measured value |
+| current from VDD, both inputs at VMID, uA | 2.823 | 1.358 | above 0, a measured value |
+| current from VDD, both inputs at VDD, nA | 6.35 | 17.42 | above 0, a measured value |
 | current out of VMID, both inputs at VMID, uA | -0.0013 | -0.0038 | none, never a credit |
+| energy per operation at 100 MHz, fJ | 29.00 | 16.94 | above 0, a measured value |
+| the same with VMID drawn from VDD, fJ | 30.96 | 18.45 | above 0, a measured value |
 
-The cell's area is 67.57 um2. Both decoders conduct with their input at VMID, so the static current
-is twice STI's.
+The cell's area is 57.56 um2, 46 sites. Both decoders conduct with their input at VMID, so the static
+current is twice STI's. `tmin_dc` gives the current at all nine pairs of nominal levels.
 
 ## Open
 
