@@ -6,7 +6,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import make_truth_deck
 import ternary
+import truth_post
 import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +27,6 @@ STEP_S = 10e-12
 MAX_STEP_S = 20e-12
 DC_STEP_PCT = 0.1
 INPUT_POINTS_PCT = (0.0, 15.0, 35.0, 50.0, 65.0, 85.0, 100.0)
-VDD_MATCH_V = 1e-3
 LOAD_CELL = "sti"
 PINS = ("A", "B")
 
@@ -61,26 +62,13 @@ def levels_walk(inputs):
     """States of the inputs, one per step from all at 0, such that every change of one input from every state to
     each other level happens exactly once."""
     states = list(itertools.product(ternary.TRITS, repeat=inputs))
-    moves = {}
-    for state in states:
-        targets = []
-        for position in range(inputs):
-            for level in ternary.TRITS:
-                if level != state[position]:
-                    targets.append(state[:position] + (level,) + state[position + 1:])
-        moves[state] = sorted(targets, reverse=True)
-
-    # Hierholzer's walk: every state has as many moves in as out
-    stack, walk = [states[0]], []
-    while stack:
-        if moves[stack[-1]]:
-            stack.append(moves[stack[-1]].pop())
-        else:
-            walk.append(stack.pop())
-    walk.reverse()
-    if any(moves.values()) or len(walk) != len(states) * 2 * inputs + 1:
-        raise BenchError("the walk leaves a move out")
-    return walk
+    moves = {state: [state[:position] + (level,) + state[position + 1:]
+                     for position in range(inputs) for level in ternary.TRITS if level != state[position]]
+             for state in states}
+    try:
+        return make_truth_deck.every_move_once(moves, states[0])
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
 
 
 def in_percent(walk):
@@ -488,14 +476,10 @@ def main(argv=None, environ=None):
         folder = Path(environ["SIGNOFF_DIR"])
         unit = Unit("", args.cell)
         vdd = supply_of(folder, unit, spec)
-        corner = environ.get("SIGNOFF_VDD")
-        if corner is not None:
-            try:
-                expected = float(corner)
-            except ValueError:
-                raise BenchError(f"SIGNOFF_VDD is '{corner}', which is no number") from None
-            if abs(expected - vdd) > VDD_MATCH_V:
-                raise BenchError(f"the deck ran at VDD {vdd} V but SIGNOFF_VDD is {expected} V")
+        try:
+            truth_post.supply({"vdd": vdd}, environ)
+        except truth_post.BenchError as error:
+            raise BenchError(str(error)) from None
         result = analyse(folder, unit, spec, in_percent(levels_walk(len(spec.inputs))), vdd)
     except (BenchError, waveform.WaveformError) as error:
         print(f"energy_bench: {error}", file=sys.stderr)

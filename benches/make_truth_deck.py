@@ -42,10 +42,17 @@ def input_walk():
     edges = list(ternary.INPUT_EDGES_PCT)
     moves = {level: [other for other in nominal if other != level] + edges for level in nominal}
     moves.update({edge: list(nominal) for edge in edges})
+    return every_move_once(moves, nominal[0])
 
-    # Hierholzer's walk. Every level has as many moves in as out, so one walk uses them all.
-    left = {level: sorted(targets, reverse=True) for level, targets in moves.items()}
-    stack, walk = [nominal[0]], []
+
+def every_move_once(moves, start):
+    """A walk from start that makes each move of {place: [places it moves to]} exactly once.
+
+    Hierholzer's walk: every place has as many moves in as out, so one walk uses them all. The moves are taken
+    in sorted order, so the walk is the same on every run.
+    """
+    left = {place: sorted(targets, reverse=True) for place, targets in moves.items()}
+    stack, walk = [start], []
     while stack:
         if left[stack[-1]]:
             stack.append(left[stack[-1]].pop())
@@ -53,7 +60,7 @@ def input_walk():
             walk.append(stack.pop())
     walk.reverse()
     if any(left.values()) or len(walk) != sum(map(len, moves.values())) + 1:
-        raise RuntimeError("the input walk does not use every move once")
+        raise RuntimeError("the walk does not use every move once")
     return walk
 
 
