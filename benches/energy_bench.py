@@ -310,6 +310,17 @@ class Result:
     worst_settle_step: tuple = ()
 
 
+def check_scale(name, scale, first, last, slack):
+    """A file's scale must run one way from first to last, each end within slack. A failed analysis can leave
+    ngspice to write the vectors of the analysis before it under the next file's name, whose scale then runs
+    otherwise."""
+    rising = last > first
+    one_way = all((b > a) if rising else (b < a) for a, b in zip(scale, scale[1:]))
+    if not one_way or abs(scale[0] - first) > slack or abs(scale[-1] - last) > slack:
+        raise BenchError(f"{name} runs from {scale[0]:g} to {scale[-1]:g}, not from {first:g} to {last:g}; "
+                         f"its analysis did not run as written")
+
+
 def supply_of(folder, unit, spec):
     """VDD as the deck ran it, from the input at the top of its sweep."""
     data = read_table(Path(folder) / "dc_up.txt", [f"v({spec.inputs[0].lower()})"])
@@ -331,8 +342,9 @@ def analyse(folder, unit, spec, walk, vdd, transient_folder=None):
     i_vdd, i_vmid = f"i({unit.name('vvdd')})", f"i({unit.name('vvmid')})"
 
     # DC SWEEPS, every input tied to one level
-    for sweep in ("dc_up", "dc_down"):
+    for sweep, (first, last) in (("dc_up", (0.0, 100.0)), ("dc_down", (100.0, 0.0))):
         data = read_table(folder / f"{sweep}.txt", [*inputs, *outs, *probes, i_vdd, i_vmid])
+        check_scale(f"{sweep}.txt", data["scale"], first, last, DC_STEP_PCT / 2)
         percents = [100 * v / vdd for v in data[inputs[0]]]
         for probe, column in zip(spec.probes, probes):
             # Every crossing counts, so a decode that wavers near its threshold is judged at each one
@@ -367,6 +379,7 @@ def analyse(folder, unit, spec, walk, vdd, transient_folder=None):
     # A step between nominal levels counts towards energy and delay. A step to or from an input band edge
     # only has to settle, and counts towards the worst settle.
     data = read_table(transient_folder / "tran.txt", [*inputs, *outs, i_vdd, i_vmid])
+    check_scale("tran.txt", data["scale"], 0.0, step_start(len(walk)), 2 * (stop_time(walk) - step_start(len(walk))))
     times = data["scale"]
     vdd_out = [-i for i in data[i_vdd]]
     vmid_out = [-i for i in data[i_vmid]]

@@ -44,16 +44,28 @@ class StudyError(Exception):
 
 
 # FAMILIES
-# Each device line names its role, which a sizing gives as model, w, l and m. The output stage is STI's and
-# the same in every sizing.
+# Each device line names its role, which a sizing gives as model, w, l and m. The output stage is STI's, read
+# from its schematic, and the same in every sizing.
 
-OUTPUT_STAGE = """\
-XMup Y nti_b VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMdown Y pti_b VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMmid_n1 Y nti_b mid_n VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMmid_n2 mid_n pti VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMmid_p1 Y pti_b mid_p VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMmid_p2 mid_p nti VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1"""
+def output_stage(path=ROOT / "cells" / "sti.cdl"):
+    """STI's output stage as its schematic has it: the device lines under its OUTPUT STAGE heading."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
+    heads = [k for k, line in enumerate(lines) if line.strip().upper().startswith("* OUTPUT STAGE")]
+    if len(heads) != 1:
+        raise StudyError(f"{path} has {len(heads)} OUTPUT STAGE headings, not one")
+    stage = []
+    for line in lines[heads[0] + 1:]:
+        if line.strip().lower().startswith(".ends") or line.strip().startswith("*"):
+            break
+        if line.strip():
+            stage.append(" ".join(line.split()))
+    if not stage:
+        raise StudyError(f"{path} has no device under its OUTPUT STAGE heading")
+    return stage
+
 
 RATIOED = """\
 XMnti_n nti A VSS VNB nti_pull_down
@@ -172,7 +184,7 @@ class Sizing:
     def subcircuit(self, name):
         lines = [f".subckt {name} A Y VDD VSS VMID VPB VNB"]
         lines += [" ".join([*row[:5], row[5].line()]) for row in self.devices()]
-        lines += OUTPUT_STAGE.splitlines() + [".ends"]
+        lines += output_stage() + [".ends"]
         return "\n".join(lines) + "\n"
 
 

@@ -221,6 +221,29 @@ def test_missing_output_fails(tmp_path, missing):
     assert code == 1 and f"ngspice wrote no {missing}" in message and not figures
 
 
+# A failed analysis can leave ngspice to write the plot before it under the next file's name
+@pytest.mark.parametrize("stale, written", [("dc_up.txt", "dc_down.txt"), ("dc_down.txt", "dc_up.txt"),
+                                            ("dc_down.txt", "tran.txt")])
+def test_stale_vectors_under_another_name_fail(tmp_path, stale, written):
+    folder = clean_copy(tmp_path)
+    header = (folder / written).read_text().splitlines()[0]
+    rows = (folder / stale).read_text().splitlines()[1:]
+    names = header.split()
+    stale_names = (folder / stale).read_text().splitlines()[0].split()
+    keep = [stale_names.index(name) if name in stale_names else 0 for name in names]
+    (folder / written).write_text("\n".join([header] + [" ".join(row.split()[k] for k in keep) for row in rows]) + "\n")
+    code, figures, message = run_post(folder)
+    assert code == 1 and f"{written} runs from" in message and not figures
+
+
+def test_transient_cut_short_fails(tmp_path):
+    folder = clean_copy(tmp_path)
+    lines = (folder / "tran.txt").read_text().splitlines()
+    (folder / "tran.txt").write_text("\n".join(lines[:-1]) + "\n")
+    code, figures, message = run_post(folder)
+    assert code == 1 and "tran.txt runs from" in message and not figures
+
+
 def test_output_that_never_settles_fails(tmp_path):
     # Y of step 1 stops at 1.575 V, 87.5% of VDD, to the end of its window, where it should have gone on to VMID
     folder = clean_copy(tmp_path)

@@ -273,3 +273,24 @@ def test_decoder_reads_the_pin_it_is_given():
     lines = energy_study.decoder_cdl(sizings["ratioed_drawn"], "_B", "B")
     assert lines[0] == "XMnti_n_B nti_B B VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 m=3"
     assert not [line for line in lines if " A " in line]
+
+
+# OUTPUT STAGE FROM STI'S SCHEMATIC
+
+def test_output_stage_is_read_from_the_schematic(tmp_path):
+    path = tmp_path / "sti.cdl"
+    path.write_text(".subckt sti A Y VDD VSS VMID VPB VNB\n* OUTPUT STAGE\nXMup Y  nti_b VDD VPB m\n.ends\n")
+    assert energy_study.output_stage(path) == ["XMup Y nti_b VDD VPB m"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "No such file"),
+    (".subckt sti A Y\nXMup Y nti_b VDD VPB m\n.ends\n", "0 OUTPUT STAGE headings"),
+    (".subckt sti A Y\n* OUTPUT STAGE\n.ends\n", "no device under"),
+])
+def test_broken_output_stage_fails(tmp_path, text, words):
+    path = tmp_path / "sti.cdl"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(energy_study.StudyError, match=words):
+        energy_study.output_stage(path)

@@ -102,6 +102,9 @@ From run energy-20261220T085834Z-740162a of `make energy`, on the schematics. Ev
 
 ## Why the ratioed family stays
 
+The figures of this section come from the same run, energy-20261220T085834Z-740162a, except where a
+line says otherwise.
+
 The half-rail sizings draw 9 to 17 nA from VDD at any level, against 1.4 uA for the ratioed ones at
 VMID, and the best of them used 8.2 to 8.5 fJ per operation at tt, about a third of the chosen sizing.
 They fail at the input band edges.
@@ -144,12 +147,13 @@ currents with every input tied to one level.
 | with regulator, fJ, tt / ss | 31.94 / 22.20 | 29.50 / 20.26 | 33.17 / 20.32 | 30.96 / 18.45 |
 
 TMIN's energy per operation counts every change of one input from every one of its nine states. The
-extracted STI uses 20 to 26% more energy per operation than its schematic, the charge of its extracted
-wiring and junctions.
+extracted STI uses 20 to 26% more energy per operation than its schematic in run
+energy-20261220T085834Z-740162a, the charge of its extracted wiring and junctions.
 
 ## Open
 
 - The study ran at tt and ss, the CI corners. The fast corner was not run.
 - The transients of a family share one netlist. Only the winner is checked against a run of its own.
-- The chosen PTI switching point sits 3.1% of VDD above the 65% band edge at tt. At 65% of VDD pti is
-  not quite at VDD, which moves a settled VMID output of THA by 0.6% of VDD on its schematic.
+- The chosen PTI switching point sits 3.1% of VDD above the 65% band edge at tt (the signoff run
+  above). At 65% of VDD pti is not quite at VDD, which moves a settled VMID output of THA by 0.6% of
+  VDD on its schematic, in the runs that THA's note gives.

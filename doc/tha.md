@@ -56,7 +56,7 @@ elsewhere only loaded the weak NTI and PTI outputs further.
 ## Results on the schematic
 
 The layout is not drawn yet, so signoff has no extracted netlist to judge. We ran the benches on the
-schematic of the commit that adds this table, with `signoff sim signoff/optern.toml tha_truth --corner
+schematic of commit bec3408, unchanged since, with `signoff sim signoff/optern.toml tha_truth --corner
 tt --schematic`, the same for `tha_dc`, and both again at ss, in a copy of the project that lists THA
 as a cell. This is no sign-off.
 
