@@ -19,63 +19,48 @@ XMnti_b_p_B nti_b_B nti_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 XMpti_b_n_B pti_b_B pti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMpti_b_p_B pti_b_B pti_B VDD VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 
-* SUM TO VSS, A B = 0 0, 1 2, 2 1
-XMsum_down_zero_zero_nti_A S nti_A sum_down_zero_zero_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_zero_zero_nti_B sum_down_zero_zero_first nti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_one_two_pti_b_B S pti_b_B sum_down_one_two_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_one_two_nti_b_A sum_down_one_two_first nti_b_A sum_down_one_two_second VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_one_two_pti_A sum_down_one_two_second pti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_two_one_pti_b_A S pti_b_A sum_down_two_one_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_two_one_nti_b_B sum_down_two_one_first nti_b_B sum_down_two_one_second VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_down_two_one_pti_B sum_down_two_one_second pti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+* SUM, PULLED DOWN: A's decode from S to a node of its own, then B's decode to VSS or VMID
+XMsum_n_a0 S nti_A sum_n_a0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a0_b0 sum_n_a0 nti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a0_b1_first sum_n_a0 nti_b_B sum_n_a0_b1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a0_b1_second sum_n_a0_b1 pti_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a1_first S nti_b_A sum_n_a1_inner VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a1_second sum_n_a1_inner pti_A sum_n_a1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a1_b2 sum_n_a1 pti_b_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a1_b0 sum_n_a1 nti_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a2 S pti_b_A sum_n_a2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a2_b1_first sum_n_a2 nti_b_B sum_n_a2_b1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a2_b1_second sum_n_a2_b1 pti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMsum_n_a2_b2 sum_n_a2 pti_b_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 
-* SUM TO VDD, A B = 0 2, 1 1, 2 0
-* A = B = 1 takes both halves of both decodes, so this branch is four pfets long. Wider fingers
-* here only load the weak NTI and PTI outputs further and slowed the cell in simulation.
-XMsum_up_zero_two_nti_b_A S nti_b_A sum_up_zero_two_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_zero_two_pti_B sum_up_zero_two_first pti_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_one_one_nti_A S nti_A sum_up_one_one_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_one_one_pti_b_A sum_up_one_one_first pti_b_A sum_up_one_one_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_one_one_nti_B sum_up_one_one_second nti_B sum_up_one_one_third VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_one_one_pti_b_B sum_up_one_one_third pti_b_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_two_zero_pti_A S pti_A sum_up_two_zero_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_up_two_zero_nti_b_B sum_up_two_zero_first nti_b_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+* SUM, PULLED UP: A's decode from S to a node of its own, then B's decode to VDD or VMID
+XMsum_p_a0 S nti_b_A sum_p_a0 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a0_b2 sum_p_a0 pti_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a0_b1_first sum_p_a0 nti_B sum_p_a0_b1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a0_b1_second sum_p_a0_b1 pti_b_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a1_first S nti_A sum_p_a1_inner VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a1_second sum_p_a1_inner pti_b_A sum_p_a1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a1_b1_first sum_p_a1 nti_B sum_p_a1_b1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a1_b1_second sum_p_a1_b1 pti_b_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a1_b0 sum_p_a1 nti_b_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a2 S pti_A sum_p_a2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a2_b0 sum_p_a2 nti_b_B VDD VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMsum_p_a2_b2 sum_p_a2 pti_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
-* SUM TO VMID, A B = 0 1, 1 0, 2 2
-* The p chains for 0 1 and 1 0 take two fingers. They carry S down from 2 when an input leaves 1 for 0,
-* while the slowly rising nti gate still holds the A = B = 1 pull-up on; with one finger S took 35 ns at
-* ss to settle within 0.1% of VDD, longer than a truth-bench step.
-XMsum_mid_n_zero_one_nti_A S nti_A sum_mid_n_zero_one_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_zero_one_nti_b_B sum_mid_n_zero_one_first nti_b_B sum_mid_n_zero_one_second VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_zero_one_pti_B sum_mid_n_zero_one_second pti_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_one_zero_nti_B S nti_B sum_mid_n_one_zero_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_one_zero_nti_b_A sum_mid_n_one_zero_first nti_b_A sum_mid_n_one_zero_second VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_one_zero_pti_A sum_mid_n_one_zero_second pti_A VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_two_two_pti_b_A S pti_b_A sum_mid_n_two_two_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_n_two_two_pti_b_B sum_mid_n_two_two_first pti_b_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMsum_mid_p_zero_one_nti_b_A S nti_b_A sum_mid_p_zero_one_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
-XMsum_mid_p_zero_one_nti_B sum_mid_p_zero_one_first nti_B sum_mid_p_zero_one_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
-XMsum_mid_p_zero_one_pti_b_B sum_mid_p_zero_one_second pti_b_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
-XMsum_mid_p_one_zero_nti_b_B S nti_b_B sum_mid_p_one_zero_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
-XMsum_mid_p_one_zero_nti_A sum_mid_p_one_zero_first nti_A sum_mid_p_one_zero_second VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
-XMsum_mid_p_one_zero_pti_b_A sum_mid_p_one_zero_second pti_b_A VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=2
-XMsum_mid_p_two_two_pti_A S pti_A sum_mid_p_two_two_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMsum_mid_p_two_two_pti_B sum_mid_p_two_two_first pti_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+* CARRY, PULLED DOWN: to VSS for A = 0, for A = 1 with B below 2 and for A = 2 with B = 0, else to VMID
+XMcarry_n_a0 C nti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a1_first C nti_b_A carry_n_a1_inner VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a1_second carry_n_a1_inner pti_A carry_n_a1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a1_b01 carry_n_a1 pti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a1_b2 carry_n_a1 pti_b_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a2 C pti_b_A carry_n_a2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a2_b0 carry_n_a2 nti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+XMcarry_n_a2_b12 carry_n_a2 nti_b_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 
-* CARRY TO VSS, A = 0 OR B = 0 OR (A = 1 AND B BELOW 2)
-XMcarry_down_nti_A C nti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_down_nti_B C nti_B VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_down_A_one_pti_B C pti_B carry_down_A_one_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_down_A_one_nti_b_A carry_down_A_one_first nti_b_A carry_down_A_one_second VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_down_A_one_pti_A carry_down_A_one_second pti_A VSS VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-
-* CARRY TO VMID, A = 2 AND B ABOVE 0, OR B = 2 AND A ABOVE 0
-XMcarry_mid_n_A_two_pti_b_A C pti_b_A carry_mid_n_A_two_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_mid_n_A_two_nti_b_B carry_mid_n_A_two_first nti_b_B VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_mid_n_B_two_pti_b_B C pti_b_B carry_mid_n_B_two_first VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_mid_n_B_two_nti_b_A carry_mid_n_B_two_first nti_b_A VMID VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMcarry_mid_p_A_two_pti_A C pti_A carry_mid_p_A_two_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMcarry_mid_p_A_two_nti_B carry_mid_p_A_two_first nti_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMcarry_mid_p_B_two_pti_B C pti_B carry_mid_p_B_two_first VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
-XMcarry_mid_p_B_two_nti_A carry_mid_p_B_two_first nti_A VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+* CARRY, PULLED UP TO VMID: for A = 1 with B = 2 and for A = 2 with B above 0
+XMcarry_p_a1_first C nti_A carry_p_a1_inner VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMcarry_p_a1_second carry_p_a1_inner pti_b_A carry_p_a1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMcarry_p_a1_b2 carry_p_a1 pti_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMcarry_p_a2 C pti_A carry_p_a2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
+XMcarry_p_a2_b12 carry_p_a2 nti_B VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 .ends
