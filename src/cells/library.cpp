@@ -6,6 +6,7 @@ const std::vector<Builder>& library() {
     static const std::vector<Builder> cells{
         {"sti", sti},
         {"tmin", tmin},
+        {"tha", tha},
     };
     return cells;
 }

@@ -484,9 +484,32 @@ int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& inpu
 
 void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, const std::vector<const layout::Strip*>& fixed,
                  const std::vector<std::pair<std::string, geom::Point>>& exits, const std::vector<std::string>& inputs,
-                 const std::vector<layout::Pin>& outputs) {
+                 const std::vector<layout::Pin>& outputs, const std::vector<row::Crossing>& crossings) {
     const std::size_t signal_pins = cell.pins.size();
-    row::draw_frame(cell, sites, true);
+    std::vector<Coord> crossing_x;
+    for (const auto& crossing : crossings) crossing_x.push_back(crossing.x);
+    row::draw_frame(cell, sites, true, crossing_x);
+    // A crossing over a strap of its own net reaches down to it in li1, over the contact row and the p row
+    // if the strap is an n one
+    std::vector<Rect> crossing_columns;
+    for (const auto& crossing : crossings) {
+        Rect column = row::draw_crossing(cell, crossing.net, crossing.x);
+        for (const auto& strip : strips)
+            for (std::size_t t = 0; t < strip.straps.size(); ++t) {
+                const Rect& strap = strip.straps[t];
+                if (strip.spec.terminals[t].net != crossing.net || strap.empty()) continue;
+                if (strap.x0 > column.x0 || strap.x1 < column.x1 || strap.y1 >= column.y0) continue;
+                const Rect reach{column.x0, strap.y1 - rule::li_1, column.x1, column.y0};
+                Cell shapes;
+                shapes.add(Layer::li1, reach, crossing.net);
+                if (!layout::Clearance(cell).fits(shapes, crossing.net))
+                    throw std::runtime_error(cell.name + ": no room for li1 from " + crossing.net + " at " + geom::to_um(crossing.x) +
+                                             " um up to its crossing");
+                cell.add(Layer::li1, reach, crossing.net);
+                column.y0 = reach.y0;
+            }
+        crossing_columns.push_back(column);
+    }
 
     std::vector<const layout::Strip*> all;
     for (const auto& s : strips) all.push_back(&s);
@@ -508,9 +531,11 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
     router.add_strips(all);
     router.add_runs(runs);
     for (const auto& [net, point] : exits) router.add_point(net, point.x, point.y);
+    for (std::size_t c = 0; c < crossings.size(); ++c) router.add_column(crossings[c].net, crossing_columns[c], Polarity::p);
     bool vmid = false;
     for (const auto& s : strips)
         for (const auto& t : s.spec.terminals) vmid = vmid || t.net == "VMID";
+    for (const auto& crossing : crossings) vmid = vmid || crossing.net == "VMID";
     if (vmid) router.add_stub("VMID", row::vmid_x);
     router.route();
 
@@ -541,6 +566,55 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
     }
     pins.insert(pins.end(), outputs.begin(), outputs.end());
     cell.pins.insert(cell.pins.begin() + static_cast<std::ptrdiff_t>(signal_pins), pins.begin(), pins.end());
+}
+
+// CROSSINGS
+std::vector<row::Crossing> place_crossings(const Cell& lower, const std::vector<layout::Strip>& lower_strips,
+                                           const Cell& upper, const std::vector<layout::Strip>& upper_strips,
+                                           const std::vector<std::string>& nets, Coord width) {
+    std::vector<std::pair<Coord, std::string>> wanted;
+    for (const auto& net : nets) {
+        Coord sum = 0;
+        Coord count = 0;
+        for (const auto* strips : {&lower_strips, &upper_strips})
+            for (const auto& strip : *strips)
+                for (std::size_t t = 0; t < strip.spec.terminals.size(); ++t)
+                    if (strip.spec.terminals[t].net == net) {
+                        sum += strip.terminal_x[t];
+                        ++count;
+                    }
+        if (net == "VMID")
+            wanted.push_back({row::vmid_x, net});
+        else if (count == 0)
+            throw std::logic_error(lower.name + ": " + net + " crosses between the halves but has no terminal in either");
+        else
+            wanted.push_back({geom::snap_down(sum / count), net});
+    }
+    std::sort(wanted.begin(), wanted.end());
+
+    const layout::Clearance lower_clear(lower), upper_clear(upper);
+    const Coord lowest = row::crossing_side, highest = width - row::crossing_side;
+    std::vector<row::Crossing> placed;
+    for (const auto& [centre, net] : wanted) {
+        bool found = false;
+        for (Coord step = 0; !found && step <= width; step += geom::grid)
+            for (Coord sign : {1, -1}) {
+                const Coord x = centre + sign * step;
+                if (x < lowest || x > highest) continue;
+                if (std::any_of(placed.begin(), placed.end(),
+                                [&](const row::Crossing& c) { return std::abs(c.x - x) < row::crossing_pitch; }))
+                    continue;
+                Cell shapes;
+                row::draw_crossing(shapes, net, x);
+                if (!lower_clear.fits(shapes, net) || !upper_clear.fits(shapes, net)) continue;
+                placed.push_back({net, x});
+                found = true;
+                break;
+            }
+        if (!found) throw std::runtime_error(lower.name + ": no room for " + net + " to cross between the halves");
+    }
+    std::sort(placed.begin(), placed.end(), [](const row::Crossing& a, const row::Crossing& b) { return a.x < b.x; });
+    return placed;
 }
 
 // MARKERS

@@ -115,11 +115,21 @@ int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& inpu
 
 // Gate contacts, output bridges and routing of a column-planned cell, then its markers, frame and pins.
 // The planned strips are routed; the fixed ones are wired already and take part in markers only; exits
-// are mcons on met1 tracks that the router must reach. Inputs are pinned on their gate contact.
+// are mcons on met1 tracks that the router must reach. Inputs are pinned on their gate contact. In a
+// half of a two-row cell, each crossing to the other half is drawn and routed to as well.
 void finish_cell(layout::Cell& cell, int sites, std::vector<layout::Strip>& strips,
                  const std::vector<const layout::Strip*>& fixed,
                  const std::vector<std::pair<std::string, geom::Point>>& exits, const std::vector<std::string>& inputs,
-                 const std::vector<layout::Pin>& outputs);
+                 const std::vector<layout::Pin>& outputs, const std::vector<layout::row::Crossing>& crossings = {});
+
+// TWO-ROW CELLS
+
+// Places one crossing for each net, in the order of the mean x of the net's terminals in both halves,
+// each as near that x as the strips of both halves and the crossings placed before allow. VMID crosses
+// nearest its stubs.
+std::vector<layout::row::Crossing> place_crossings(const layout::Cell& lower, const std::vector<layout::Strip>& lower_strips,
+                                                   const layout::Cell& upper, const std::vector<layout::Strip>& upper_strips,
+                                                   const std::vector<std::string>& nets, Coord width);
 
 // lvtn over the low-threshold gates; hvtp over the p row except around them, flush to both sides
 void draw_markers(layout::Cell& cell, Coord width, const std::vector<geom::Rect>& lvt_gates,

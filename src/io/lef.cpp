@@ -4,6 +4,7 @@
 
 #include "geom/region.hpp"
 #include "io/views.hpp"
+#include "layout/row.hpp"
 
 namespace optern::io {
 
@@ -51,7 +52,7 @@ void write_lef(const layout::Cell& cell, std::ostream& out) {
     out << "  ORIGIN 0.000 0.000 ;\n";
     out << "  SIZE " << to_um(cell.width) << " BY " << to_um(cell.height) << " ;\n";
     out << "  SYMMETRY X Y ;\n";
-    out << "  SITE unithd ;\n";
+    out << "  SITE " << (cell.height == layout::row::double_height ? "unithddbl" : "unithd") << " ;\n";
 
     // PINS
     std::set<std::string> pin_nets;

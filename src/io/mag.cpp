@@ -2,6 +2,7 @@
 
 #include "geom/region.hpp"
 #include "io/views.hpp"
+#include "layout/row.hpp"
 #include "tech/rules.hpp"
 
 namespace optern::io {
@@ -100,7 +101,7 @@ void write_mag(const layout::Cell& cell, std::ostream& out) {
     out << "<< properties >>\n";
     out << "string FIXED_BBOX 0 0 " << mag(cell.width) << " " << mag(cell.height) << "\n";
     out << "string LEFclass CORE\n";
-    out << "string LEFsite unithd\n";
+    out << "string LEFsite " << (cell.height == layout::row::double_height ? "unithddbl" : "unithd") << "\n";
     out << "string LEFsymmetry X Y\n";
     out << "<< end >>\n";
 }

@@ -263,6 +263,8 @@ std::vector<Strip> ColumnPlan::draw(Cell& cell, Coord left) {
             }
     }
 
+    centres_ = centre;
+
     // STRIPS
     std::vector<Strip> drawn;
     Coord right = 0;

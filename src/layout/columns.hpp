@@ -30,12 +30,17 @@ public:
 
     std::vector<Strip> draw(Cell& cell, geom::Coord left);
     int sites() const { return sites_; }
+    // Strips added so far, in the order draw returns them
+    std::size_t size() const { return strips_.size(); }
+    // Centre of a column as last drawn
+    geom::Coord centre(int column) const { return centres_.at(static_cast<std::size_t>(column)); }
 
 private:
     std::vector<PlacedStrip> strips_;
     std::vector<std::pair<int, geom::Coord>> gaps_;
     std::vector<const Strip*> beside_;
     int sites_ = 0;
+    std::vector<geom::Coord> centres_;
 };
 
 }  // namespace optern::layout

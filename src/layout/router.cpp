@@ -278,6 +278,11 @@ void Router::add_point(const std::string& net, Coord x, Coord track) {
     nets_[net].push_back({Kind::point, x, {x, track, x, track}, Polarity::n});
 }
 
+void Router::add_column(const std::string& net, const Rect& li, Polarity row) {
+    if (!nets_.count(net)) order_.push_back(net);
+    nets_[net].push_back({Kind::strap, li.center_x(), li, row});
+}
+
 bool Router::bridge(const Strip& n, std::size_t n_terminal, const Strip& p, std::size_t p_terminal) {
     const std::string& net = n.spec.terminals.at(n_terminal).net;
     if (p.spec.terminals.at(p_terminal).net != net) throw std::logic_error("a bridge joins two straps of one net");

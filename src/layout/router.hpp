@@ -58,6 +58,8 @@ public:
     void add_stub(const std::string& net, geom::Coord x);
     // An mcon already drawn on a met1 track at x
     void add_point(const std::string& net, geom::Coord x, geom::Coord track);
+    // li1 of the net already drawn into a row, reached as a strap is
+    void add_column(const std::string& net, const geom::Rect& li, Polarity row);
     // Joins an n strap and a p strap of one net by li1 through the gate contact row, straight where the
     // straps overlap in x and with a jog where they do not, if nothing of another net is near
     bool bridge(const Strip& n, std::size_t n_terminal, const Strip& p, std::size_t p_terminal);

@@ -1,5 +1,8 @@
 #pragma once
 
+#include <string>
+#include <vector>
+
 #include "geom/geom.hpp"
 #include "layout/cell.hpp"
 #include "tech/rules.hpp"
@@ -75,7 +78,30 @@ static_assert(p_bottom - gate_contact_top >= rule::licon_9_plus_psdm_5a, "gate c
 static_assert(nwell_bottom - n_top >= rule::difftap_9, "n diffusion too close to the nwell");
 static_assert(vmid_bottom == 380 && vmid_top == 2340, "VMID stub extent");
 
-// Draws rails, wells, implants, boundary, the VMID stub and the supply pins, after the signal pins
-void draw_frame(Cell& cell, int sites, bool ternary);
+// CROSSINGS between the halves of a two-row cell: li1 from each half's p row, under the shared VDD
+// rail, where the li1 rail leaves a gap. met2 never crosses a rail, because pdngen may drop a
+// via stack with met2 and met3 pads anywhere along it.
+struct Crossing {
+    std::string net;
+    Coord x = 0;
+};
+inline constexpr Coord crossing_bottom = track_p3 - rule::mcon_1 / 2;
+inline constexpr Coord crossing_gap = rule::li_1 / 2 + rule::li_3;
+inline constexpr Coord crossing_pitch = rule::li_1 + rule::li_3;
+// Nearest a crossing comes to a side, where a kit cell's li1 rail runs up to the boundary
+inline constexpr Coord crossing_side = rule::li_1 / 2 + rule::li_3;
+
+// The crossing's li1 in one half, from the rail down to the top track; returns it
+geom::Rect draw_crossing(Cell& cell, const std::string& net, Coord x);
+
+// Draws rails, wells, implants, boundary, the VMID stub and the supply pins, after the signal pins. The
+// li1 VDD rail leaves a gap around each crossing.
+void draw_frame(Cell& cell, int sites, bool ternary, const std::vector<Coord>& crossings = {});
+
+// TWO-ROW CELLS on the unithddbl site: a lower half and an upper half, each drawn in single-row
+// coordinates and the upper one mirrored about the shared VDD rail
+inline constexpr Coord double_height = 2 * height;
+
+Cell stack_halves(const Cell& lower, const Cell& upper);
 
 }  // namespace optern::layout::row
