@@ -13,13 +13,12 @@ LOAD_CELL = "sti"
 
 # With its input near the switching point the NTI is slow, and the output's last approach to VMID goes through a
 # pass gate with little overdrive. At ss, sti settles within 0.1% of VDD 18 ns after its slowest step (0 to 35%
-# of VDD), so steps of 50 ns give 2.7 times that. The tmin and tha steps were set on stand-in schematics, which
-# settled within 0.1% of VDD 18.7 ns and 21.0 ns after their slowest steps (an input reaching 65% or 15% of VDD
-# from across the gap). Steps of 40 ns and 30 ns give 2.1 and 1.4 times that, and keep each run near a minute.
-# Check this again whenever a cell is re-sized or its schematic changes. The bench tha_settle now times THA
-# itself: its schematic settles 29.9 ns after its slowest step at ss, so 30 ns gives 1.0 times that, and the
-# step is to be set again from the extracted netlist.
-STEP_NS = {"sti": 50, "tmin": 40, "tha": 30}
+# of VDD), so steps of 50 ns give 2.7 times that. The tmin step was set on a stand-in schematic, which settled
+# within 0.1% of VDD 18.7 ns after its slowest step (an input reaching 65% of VDD from across the gap), so 40 ns
+# gives 2.1 times that. THA's step comes from the bench tha_settle on its extracted netlist: its slowest step at
+# ss, S from 2 to 1 as an input reaches a band edge, settles in 42.7 ns, and 90 ns gives 2.1 times that.
+# Check this again whenever a cell is re-sized, redrawn or its schematic changes.
+STEP_NS = {"sti": 50, "tmin": 40, "tha": 90}
 
 
 def step_ns(name):

@@ -165,9 +165,10 @@ The findings keep the reviewer's numbers, which follow on from those of the firs
      - high
      - Every cell is tapless and at most 59 sites (27.14 um) wide. The slice tiler and the block script
        place TAP columns at the same x in every row, at most 60 sites apart, before placement.
-     - ``tests/test_cell_widths.py`` reads the prBoundary of every cell built into build/cells and
-       refuses one wider than 59 sites. The routed check of tcount with a two-row THA and TDFFRS is not
-       built, pending ``library:block:tcount``
+     - ``tests/test_cell_widths.py`` reads the prBoundary of every cell built into build/cells, the
+       two-row THA among them at 58 sites, and refuses one wider than 59 sites.
+       ``tests/test_two_row_cells.py`` holds THA to the two-row template. The routed check of tcount
+       with a two-row THA and TDFFRS is not built, pending ``library:block:tcount``
    * - 12
      - With A falling from 2 to 0 at a 20 ps slew, STI's Y runs from 0 to 2 through the level-1 band
        without stopping. If every 0-2 output counts as passing a third level, that arc is timed at

@@ -106,8 +106,8 @@ def test_clean_case(tmp_path):
     assert figures["settle_c_max_step"] == 31
     assert figures["settle_max_ns"] == pytest.approx(12.09, abs=1e-6)
     assert figures["settle_max_step"] == 13
-    assert figures["truth_step_ns"] == 30
-    assert figures["step_margin"] == pytest.approx(30 / 12.09, abs=1e-6)
+    assert figures["truth_step_ns"] == 90
+    assert figures["step_margin"] == pytest.approx(90 / 12.09, abs=1e-6)
     assert "slowest is S at step 13, from A 100%, B 0% to A 15%, B 0% of VDD" in output
 
 
@@ -185,7 +185,7 @@ def test_truth_step_is_the_committed_decks():
 
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace("meas tran a_1 ", "meas tran a_one "), "does not sample a_1"),
-    (lambda text: text.replace("at=30n ", "at=30 ", 1), "does not sample a_1"),
+    (lambda text: re.sub(r"at=(\d+)n ", r"at=\1 ", text, count=1), "does not sample a_1"),
     (None, "no truth deck"),
 ])
 def test_unreadable_truth_deck_fails(tmp_path, monkeypatch, change, words):

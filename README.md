@@ -10,7 +10,7 @@ The generator is one C++17 program, `optern`. It reads each cell's schematic fro
 |---|---|---|
 | sti | Y = 2 - A | drawn and signed off in its drawn checks and benches |
 | tmin | Y = min(A, B) | drawn and signed off in its drawn checks and benches |
-| tha | S = (A + B) mod 3, C = floor((A + B) / 3) | schematic with its truth, static current and settle benches; the layout does not route yet |
+| tha | S = (A + B) mod 3, C = floor((A + B) / 3) | drawn two rows tall and signed off in its drawn checks and benches |
 
 Every other cell, slice, view and flow of the specification is still to come; `signoff/pending` lists each with its reason.
 

@@ -2,14 +2,14 @@
 
 The library holds the ternary cells of the architecture plan (section Cells), drawn one at a time
 through the same path: schematic, generated layout, extraction, a truth bench that signoff runs at tt
-and ss, and every drawn check. STI and TMIN are drawn. THA has its schematic and truth bench, and
-its layout is still open. The rest are rows of `signoff/pending`.
+and ss, and every drawn check. STI, TMIN and THA are drawn, THA two rows tall on the kit's unithddbl
+site. The rest are rows of `signoff/pending`.
 
-| cell | function | sites | area (um2) | note |
-|---|---|---|---|---|
-| STI | Y = 2 - A | 26 | 32.53 | doc/sti.md |
-| TMIN | Y = min(A, B) | 46 | 57.56 | doc/tmin.md |
-| THA | S = (A + B) mod 3, C = floor((A + B) / 3) | not drawn | | doc/tha.md |
+| cell | function | rows | sites | area (um2) | note |
+|---|---|---|---|---|---|
+| STI | Y = 2 - A | 1 | 26 | 32.53 | doc/sti.md |
+| TMIN | Y = min(A, B) | 1 | 46 | 57.56 | doc/tmin.md |
+| THA | S = (A + B) mod 3, C = floor((A + B) / 3) | 2 | 58 | 145.14 | doc/tha.md |
 
 The areas are the figures of `signoff run signoff/optern.toml` in the `make check` of the commit that
 adds this table.

@@ -69,3 +69,31 @@ rest by column:
 - Nets are routed one at a time by the cheapest path. Where no clean path exists, nets may share room
   for a while, at a price that grows with each pass and where sharing happened before, until none
   does. After 100 passes the cell is given up and the message names the nets that still share.
+
+## Two-row cells
+
+A cell whose wiring one row cannot carry is drawn on the kit's unithddbl site, 5.44 um tall, as two
+halves. Each half is planned, routed and given its markers as a single-row cell, and the upper one is
+then mirrored about the shared VDD rail at y 2.72 um. The union of both frames is the two-row template.
+
+| item | where |
+|---|---|
+| VSS rails | met1 and li1, centred on y 0 and y 5.44 |
+| VDD rail | met1, centred on y 2.72 and shared by both halves; li1 under it, with gaps |
+| nwell | one region from y 1.305 to 4.135 |
+| VMID | one met2 stub per half at x 0.23, y 0.38 to 2.34 and y 3.10 to 5.06, both labelled and both pins |
+| boundary | one prBoundary and areaid.sc from 0, 0 to width, 5.44 |
+| LEF | SITE unithddbl, SIZE width BY 5.44 |
+
+- A net that both halves use crosses the VDD rail in li1, never in met2 or met3, because pdngen may drop
+  a via stack with met2 and met3 pads anywhere along the rail. The li1 VDD rail leaves a gap 0.255 um
+  either side of each crossing and keeps its mcons off the gaps. A VDD strap keeps li.3 from the
+  crossing, so it still meets the rail beside the gap.
+- A crossing is a column of li1 from the rail down to the top met1 track of each half. Where a strap of
+  its own net lies right below, in the p row or in the n row, the column reaches down to it, and the net
+  needs no other wiring. Otherwise the router reaches the column as it reaches a strap.
+- Crossings are placed one per net, as near the mean x of the net's terminals in both halves as the
+  strips of both halves allow, each 0.34 um from the next. VMID crosses nearest its stubs, and each
+  half's router joins its stub to the crossing.
+- Both halves take the width of the wider one. A crossing keeps 0.17 um of li1 spacing from a side, so
+  that a kit cell's li1 rail, which runs up to its boundary, stays clear of it.
