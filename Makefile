@@ -1,6 +1,6 @@
 BUILD := build
 OPTERN := $(BUILD)/cmake/optern
-CELLS := sti tmin tha
+CELLS := sti tmin tha tdffrs
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 JOBS ?= 2

@@ -14,7 +14,7 @@ MET1 = (68, 20)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 NWELL = (64, 20)
-TWO_ROW_CELLS = ["tha"]
+TWO_ROW_CELLS = ["tha", "tdffrs"]
 # VMID stub of each half: centred 0.23 um from the left side, stopping 0.38 um short of each rail centre
 STUBS = [(380, 2340), (3100, 5060)]
 
@@ -184,3 +184,9 @@ def test_every_port_is_labelled_in_the_top_cell(name, built_cells):
     ports = re.search(rf"^\.subckt {name} (.*)$", (ROOT / "cells" / f"{name}.cdl").read_text(), re.M).group(1).split()
     top = gdstk.read_gds(str(built_cells / f"{name}.gds")).top_level()[0]
     assert sorted({label.text for label in top.labels} & set(ports)) == sorted(ports)
+
+
+def test_storage_nodes_are_labelled_in_the_top_cell(built_cells):
+    top = gdstk.read_gds(str(built_cells / "tdffrs.gds")).top_level()[0]
+    labels = {label.text for label in top.labels}
+    assert {"master_store", "slave_store"} <= labels

@@ -7,6 +7,7 @@ const std::vector<Builder>& library() {
         {"sti", sti},
         {"tmin", tmin},
         {"tha", tha},
+        {"tdffrs", tdffrs},
     };
     return cells;
 }

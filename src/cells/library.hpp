@@ -20,5 +20,6 @@ const Builder* find(const std::string& name);
 layout::Cell sti(const io::Subcircuit& schematic);
 layout::Cell tmin(const io::Subcircuit& schematic);
 layout::Cell tha(const io::Subcircuit& schematic);
+layout::Cell tdffrs(const io::Subcircuit& schematic);
 
 }  // namespace optern::cells

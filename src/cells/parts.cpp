@@ -455,16 +455,16 @@ int plan_stacks(layout::ColumnPlan& plan, Parts& parts, const std::vector<Stack>
 }
 
 int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, const std::string& suffix,
-                 Inverters inverters, int column) {
+                 Inverters inverters, int column, const std::string& low, const std::string& high) {
     auto net = [&](const std::string& base) { return base + suffix; };
     auto device = [&](const std::string& base) { return "XM" + base + suffix; };
 
     // TOPOLOGY
     const std::string nti = net("nti"), pti = net("pti");
-    parts.expect(device("nti_n"), nti, input, "VSS");
-    parts.expect(device("nti_p"), nti, input, "VDD");
-    parts.expect(device("pti_n"), pti, input, "VSS");
-    parts.expect(device("pti_p"), pti, input, "VDD");
+    parts.expect(device("nti_n"), nti, input, low);
+    parts.expect(device("nti_p"), nti, input, high);
+    parts.expect(device("pti_n"), pti, input, low);
+    parts.expect(device("pti_p"), pti, input, high);
     std::vector<Stack> stacks;
     if (inverters == Inverters::drawn) {
         parts.expect(device("nti_b_n"), net("nti_b"), nti, "VSS");
@@ -484,13 +484,14 @@ int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& inpu
 
 void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, const std::vector<const layout::Strip*>& fixed,
                  const std::vector<std::pair<std::string, geom::Point>>& exits, const std::vector<std::string>& inputs,
-                 const std::vector<layout::Pin>& outputs, const std::vector<row::Crossing>& crossings) {
+                 const std::vector<layout::Pin>& outputs, const std::vector<row::Crossing>& crossings, const PolyNets& poly,
+                 const std::vector<std::pair<std::string, Rect>>& columns) {
     const std::size_t signal_pins = cell.pins.size();
     std::vector<Coord> crossing_x;
     for (const auto& crossing : crossings) crossing_x.push_back(crossing.x);
     row::draw_frame(cell, sites, true, crossing_x);
-    // A crossing over a strap of its own net reaches down to it in li1, over the contact row and the p row
-    // if the strap is an n one
+    // A crossing over a p strap of its own net reaches down to it in li1, and over the contact row and the
+    // p row to an n strap where the cell asks for it
     std::vector<Rect> crossing_columns;
     for (const auto& crossing : crossings) {
         Rect column = row::draw_crossing(cell, crossing.net, crossing.x);
@@ -498,6 +499,7 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
             for (std::size_t t = 0; t < strip.straps.size(); ++t) {
                 const Rect& strap = strip.straps[t];
                 if (strip.spec.terminals[t].net != crossing.net || strap.empty()) continue;
+                if (strip.spec.polarity == Polarity::n && !crossing.to_n_row) continue;
                 if (strap.x0 > column.x0 || strap.x1 < column.x1 || strap.y1 >= column.y0) continue;
                 const Rect reach{column.x0, strap.y1 - rule::li_1, column.x1, column.y0};
                 Cell shapes;
@@ -527,11 +529,52 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
                         n.spec.terminals[a].net != "VDD" && same_gap(strips, n.terminal_x[a], p.terminal_x[b]))
                         router.bridge(n, a, p, b);
         }
-    auto runs = layout::place_gate_contacts(cell, all);
+    // POLY BETWEEN THE HALVES, drawn before any contact takes the row
+    for (const auto& strip : strips)
+        for (std::size_t g = 0; g < strip.gates.size(); ++g) {
+            const std::string& net = strip.spec.gates[g].net;
+            const Rect& gate = strip.gates[g];
+            if (!poly.nets.count(net) || gate.x1 > poly.before) continue;
+            if (strip.spec.polarity == Polarity::p) {
+                cell.add(Layer::poly, {gate.x0, gate.y1, gate.x1, row::height}, net);
+                continue;
+            }
+            // An n gate with a p gate of its net above it meets that one, by the contact's bar or straight; one
+            // with none runs up through the empty p row to the rail itself
+            const auto above = std::find_if(strips.begin(), strips.end(), [&](const layout::Strip& other) {
+                if (other.spec.polarity != Polarity::p) return false;
+                for (std::size_t k = 0; k < other.gates.size(); ++k)
+                    if (other.spec.gates[k].net == net && other.gates[k].x0 < gate.x1 && gate.x0 < other.gates[k].x1) return true;
+                return false;
+            });
+            if (above == strips.end()) {
+                Cell rise;
+                rise.add(Layer::poly, {gate.x0, gate.y1, gate.x1, row::height}, net);
+                if (!layout::Clearance(cell).fits(rise, net))
+                    throw std::runtime_error(cell.name + ": the gate of " + net + " at " + geom::to_string(gate) +
+                                             " finds no way up to the rail");
+                cell.add(Layer::poly, rise.shapes.front().rect, net);
+                continue;
+            }
+            if (poly.contacted.count(net)) continue;
+            for (std::size_t k = 0; k < above->gates.size(); ++k) {
+                const Rect& top = above->gates[k];
+                if (above->spec.gates[k].net != net || top.x1 <= gate.x0 || gate.x1 <= top.x0) continue;
+                cell.add(Layer::poly, {std::max(gate.x0, top.x0), gate.y1, std::min(gate.x1, top.x1), top.y0}, net);
+            }
+        }
+    std::set<std::string> left_out;
+    for (const auto& net : poly.nets)
+        if (!poly.contacted.count(net)) left_out.insert(net);
+    auto runs = layout::place_gate_contacts(cell, all, left_out);
     router.add_strips(all);
     router.add_runs(runs);
     for (const auto& [net, point] : exits) router.add_point(net, point.x, point.y);
     for (std::size_t c = 0; c < crossings.size(); ++c) router.add_column(crossings[c].net, crossing_columns[c], Polarity::p);
+    for (const auto& [net, column] : columns) {
+        router.add_column(net, column, Polarity::n);
+        router.add_column(net, column, Polarity::p);
+    }
     bool vmid = false;
     for (const auto& s : strips)
         for (const auto& t : s.spec.terminals) vmid = vmid || t.net == "VMID";
@@ -571,46 +614,80 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
 // CROSSINGS
 std::vector<row::Crossing> place_crossings(const Cell& lower, const std::vector<layout::Strip>& lower_strips,
                                            const Cell& upper, const std::vector<layout::Strip>& upper_strips,
-                                           const std::vector<std::string>& nets, Coord width) {
+                                           const std::vector<std::string>& nets, Coord width,
+                                           const std::map<std::string, Coord>& near) {
     std::vector<std::pair<Coord, std::string>> wanted;
     for (const auto& net : nets) {
         Coord sum = 0;
         Coord count = 0;
         for (const auto* strips : {&lower_strips, &upper_strips})
-            for (const auto& strip : *strips)
+            for (const auto& strip : *strips) {
                 for (std::size_t t = 0; t < strip.spec.terminals.size(); ++t)
                     if (strip.spec.terminals[t].net == net) {
                         sum += strip.terminal_x[t];
                         ++count;
                     }
-        if (net == "VMID")
+                for (std::size_t g = 0; g < strip.gates.size(); ++g)
+                    if (strip.spec.gates[g].net == net) {
+                        sum += strip.gates[g].center_x();
+                        ++count;
+                    }
+            }
+        if (near.count(net))
+            wanted.push_back({near.at(net), net});
+        else if (net == "VMID")
             wanted.push_back({row::vmid_x, net});
         else if (count == 0)
-            throw std::logic_error(lower.name + ": " + net + " crosses between the halves but has no terminal in either");
+            throw std::logic_error(lower.name + ": " + net + " crosses between the halves but has no terminal or gate in either");
         else
             wanted.push_back({geom::snap_down(sum / count), net});
     }
     std::sort(wanted.begin(), wanted.end());
 
+    // Each crossing keeps room for an mcon on the top track, where the router can always reach it
     const layout::Clearance lower_clear(lower), upper_clear(upper);
+    Cell taken;
+    layout::Clearance taken_clear(taken);
     const Coord lowest = row::crossing_side, highest = width - row::crossing_side;
     std::vector<row::Crossing> placed;
+    // li1 of the net itself must touch the column or keep li.3 from it, as another net's would
+    auto near_miss = [](const Cell& half, const Rect& column, const std::string& net) {
+        return std::any_of(half.shapes.begin(), half.shapes.end(), [&](const layout::Shape& shape) {
+            if (shape.layer != Layer::li1 || shape.net != net || shape.rect.touches(column)) return false;
+            const Coord gap_x = std::max(shape.rect.x0 - column.x1, column.x0 - shape.rect.x1);
+            const Coord gap_y = std::max(shape.rect.y0 - column.y1, column.y0 - shape.rect.y1);
+            return gap_x < rule::li_3 && gap_y < rule::li_3;
+        });
+    };
     for (const auto& [centre, net] : wanted) {
+        // p straps of the net come first, nearest the mean, so that the column meets one of them in li1;
+        // VMID keeps to its stubs
+        std::vector<Coord> candidates;
+        if (net != "VMID" && !near.count(net))
+            for (const auto* strips : {&lower_strips, &upper_strips})
+            for (const auto& strip : *strips)
+                    for (std::size_t t = 0; t < strip.straps.size(); ++t)
+                        if (strip.spec.polarity == Polarity::p && strip.spec.terminals[t].net == net && !strip.straps[t].empty())
+                            candidates.push_back(strip.straps[t].center_x());
+        std::sort(candidates.begin(), candidates.end(),
+                  [&](Coord a, Coord b) { return std::llabs(a - centre) < std::llabs(b - centre); });
+        for (Coord step = 0; step <= width; step += geom::grid)
+            for (Coord sign : {1, -1}) candidates.push_back(centre + sign * step);
+
         bool found = false;
-        for (Coord step = 0; !found && step <= width; step += geom::grid)
-            for (Coord sign : {1, -1}) {
-                const Coord x = centre + sign * step;
-                if (x < lowest || x > highest) continue;
-                if (std::any_of(placed.begin(), placed.end(),
-                                [&](const row::Crossing& c) { return std::abs(c.x - x) < row::crossing_pitch; }))
-                    continue;
-                Cell shapes;
-                row::draw_crossing(shapes, net, x);
-                if (!lower_clear.fits(shapes, net) || !upper_clear.fits(shapes, net)) continue;
-                placed.push_back({net, x});
-                found = true;
-                break;
-            }
+        for (const Coord x : candidates) {
+            if (x < lowest || x > highest) continue;
+            Cell shapes;
+            const Rect column = row::draw_crossing(shapes, net, x);
+            layout::mcon(shapes, net, x, row::track_p3, true);
+            if (!lower_clear.fits(shapes, net) || !upper_clear.fits(shapes, net) || !taken_clear.fits(shapes, net)) continue;
+            if (near_miss(lower, column, net) || near_miss(upper, column, net)) continue;
+            taken.shapes.insert(taken.shapes.end(), shapes.shapes.begin(), shapes.shapes.end());
+            taken_clear.refresh();
+            placed.push_back({net, x});
+            found = true;
+            break;
+        }
         if (!found) throw std::runtime_error(lower.name + ": no room for " + net + " to cross between the halves");
     }
     std::sort(placed.begin(), placed.end(), [](const row::Crossing& a, const row::Crossing& b) { return a.x < b.x; });

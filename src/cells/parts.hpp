@@ -109,27 +109,42 @@ int plan_stacks(layout::ColumnPlan& plan, Parts& parts, const std::vector<Stack>
 enum class Inverters { left_out, drawn };
 
 // One input's decoder, an NTI and a PTI, and on request the inverters of their outputs, named and
-// netted as in the schematic with the suffix appended (_A, _B, or none). Returns the next free column.
+// netted as in the schematic with the suffix appended (_A, _B, or none). The NTI and PTI draw from the
+// low and high nets given, the rails unless a cell cuts them. Returns the next free column.
 int plan_decoder(layout::ColumnPlan& plan, Parts& parts, const std::string& input, const std::string& suffix,
-                 Inverters inverters, int column);
+                 Inverters inverters, int column, const std::string& low = "VSS", const std::string& high = "VDD");
+
+// Gate nets that a two-row cell carries from one half to the other in poly. Their p gates run on to the
+// shared rail, where they meet the same column of the other half. Where a half gives a net no contact,
+// it joins each column's n and p gates straight across the contact row instead.
+struct PolyNets {
+    std::set<std::string> nets;
+    std::set<std::string> contacted;
+    // Only gates left of this x run through; gates further right are the half's own
+    geom::Coord before = 0;
+};
 
 // Gate contacts, output bridges and routing of a column-planned cell, then its markers, frame and pins.
 // The planned strips are routed; the fixed ones are wired already and take part in markers only; exits
-// are mcons on met1 tracks that the router must reach. Inputs are pinned on their gate contact. In a
-// half of a two-row cell, each crossing to the other half is drawn and routed to as well.
+// are mcons on met1 tracks that the router must reach, and columns li1 across the contact row that it
+// reaches as straps, such as an output stage's output where other devices use it. Inputs are pinned on
+// their gate contact. In a half of a two-row cell, each crossing to the other half is drawn and routed to
+// as well.
 void finish_cell(layout::Cell& cell, int sites, std::vector<layout::Strip>& strips,
                  const std::vector<const layout::Strip*>& fixed,
                  const std::vector<std::pair<std::string, geom::Point>>& exits, const std::vector<std::string>& inputs,
-                 const std::vector<layout::Pin>& outputs, const std::vector<layout::row::Crossing>& crossings = {});
+                 const std::vector<layout::Pin>& outputs, const std::vector<layout::row::Crossing>& crossings = {},
+                 const PolyNets& poly = {}, const std::vector<std::pair<std::string, geom::Rect>>& columns = {});
 
 // TWO-ROW CELLS
 
-// Places one crossing for each net, in the order of the mean x of the net's terminals in both halves,
-// each as near that x as the strips of both halves and the crossings placed before allow. VMID crosses
-// nearest its stubs.
+// Places one crossing for each net, in the order of the mean x of the net's terminals and gates in both halves,
+// or of the x the cell gives for it, each as near that x as the strips of both halves and the crossings
+// placed before allow. VMID crosses nearest its stubs.
 std::vector<layout::row::Crossing> place_crossings(const layout::Cell& lower, const std::vector<layout::Strip>& lower_strips,
                                                    const layout::Cell& upper, const std::vector<layout::Strip>& upper_strips,
-                                                   const std::vector<std::string>& nets, Coord width);
+                                                   const std::vector<std::string>& nets, Coord width,
+                                                   const std::map<std::string, Coord>& near = {});
 
 // lvtn over the low-threshold gates; hvtp over the p row except around them, flush to both sides
 void draw_markers(layout::Cell& cell, Coord width, const std::vector<geom::Rect>& lvt_gates,

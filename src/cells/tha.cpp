@@ -167,7 +167,9 @@ layout::Cell tha(const io::Subcircuit& schematic) {
         shared.push_back(group.n_node);
         shared.push_back(group.p_node);
     }
-    const auto crossings = place_crossings(lower_cell, lower_strips, upper_cell, upper_strips, shared, width);
+    auto crossings = place_crossings(lower_cell, lower_strips, upper_cell, upper_strips, shared, width);
+    for (auto& crossing : crossings)
+        for (const auto& group : groups) crossing.to_n_row = crossing.to_n_row || crossing.net == group.n_node;
     finish_cell(upper_cell, sites, upper_strips, {}, {}, {"A"},
                 {output_pin(upper_strips, "S"), output_pin(upper_strips, "C")}, crossings);
     finish_cell(lower_cell, sites, lower_strips, {}, {}, {"B"}, {}, crossings);

@@ -155,7 +155,8 @@ bool Clearance::fits(const Cell& extra, const std::string& net) const {
 }
 
 // GATE CONTACTS
-std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Strip*>& strips) {
+std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Strip*>& strips,
+                                         const std::set<std::string>& left_out) {
     struct Entry {
         Rect gate;
         std::string net;
@@ -188,6 +189,7 @@ std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Str
     const Coord width = cell.width;
     Clearance clear(cell);
     for (auto& run : runs) {
+        if (left_out.count(run.net)) continue;
         Coord left = run.gates.front().x0, right = run.gates.front().x1;
         for (const auto& g : run.gates) {
             left = std::min(left, g.x0);
@@ -252,6 +254,8 @@ std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Str
             throw std::runtime_error(cell.name + ": no room for a gate contact of " + run.net + " on gates" + where);
         }
     }
+    runs.erase(std::remove_if(runs.begin(), runs.end(), [&](const GateRun& run) { return left_out.count(run.net) > 0; }),
+               runs.end());
     return runs;
 }
 
@@ -563,7 +567,31 @@ bool Router::route_net(const std::string& net, const std::vector<std::vector<Pin
     for (std::size_t a = 0; a < first.size(); ++a) source_access[node_at(first[a])] = static_cast<int>(a);
     bool started = false;
 
+    // A group whose strap li1 of the tree already meets, or meets once lengthened straight up or down,
+    // is joined there. A drop from a gate contact that ends just under a crossing is such a case, where
+    // an mcon on the crossing would sit too close to the drop's own.
+    auto met_by_tree = [&](const std::vector<Pin>& group) {
+        for (const auto& pin : group) {
+            if (pin.kind != Kind::strap) continue;
+            for (const auto& shape : drawn.shapes) {
+                if (shape.layer != Layer::li1) continue;
+                if (shape.rect.touches(pin.strap)) return true;
+                if (shape.rect.x1 <= pin.strap.x0 || shape.rect.x0 >= pin.strap.x1) continue;
+                Cell reach;
+                reach.add(Layer::li1, {pin.strap.x0, std::min(pin.strap.y0, shape.rect.y1), pin.strap.x1, std::max(pin.strap.y1, shape.rect.y0)},
+                          net);
+                if (!clear.fits(reach, net)) continue;
+                append(cell_, reach);
+                append(drawn, reach);
+                clear.refresh();
+                return true;
+            }
+        }
+        return false;
+    };
+
     for (std::size_t p = 1; p < groups.size(); ++p) {
+        if (started && met_by_tree(groups[p])) continue;
         auto targets = group_accesses(groups[p]);
         if (targets.empty()) return false;
         std::vector<int> target_access(node_count, -1);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -38,9 +39,11 @@ struct GateRun {
 };
 
 // Groups every gate of the strips into runs of one net, left to right, and places each run's gate
-// contact as near its gates as the poly, licon and li1 already drawn allow. Throws when two runs of
-// different nets overlap in x, which no single contact row can serve.
-std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Strip*>& strips);
+// contact as near its gates as the poly, licon and li1 already drawn allow. Runs of the nets to leave
+// out get no contact and are not returned. Throws when two runs of different nets overlap in x, which
+// no single contact row can serve.
+std::vector<GateRun> place_gate_contacts(Cell& cell, const std::vector<const Strip*>& strips,
+                                         const std::set<std::string>& left_out = {});
 
 // Passes of the negotiation before a cell is given up
 inline constexpr int route_passes = 100;

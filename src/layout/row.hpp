@@ -84,10 +84,11 @@ static_assert(vmid_bottom == 380 && vmid_top == 2340, "VMID stub extent");
 struct Crossing {
     std::string net;
     Coord x = 0;
+    // Whether the column runs on down over the contact row to an n strap of its net right below it
+    bool to_n_row = false;
 };
 inline constexpr Coord crossing_bottom = track_p3 - rule::mcon_1 / 2;
 inline constexpr Coord crossing_gap = rule::li_1 / 2 + rule::li_3;
-inline constexpr Coord crossing_pitch = rule::li_1 + rule::li_3;
 // Nearest a crossing comes to a side, where a kit cell's li1 rail runs up to the boundary
 inline constexpr Coord crossing_side = rule::li_1 / 2 + rule::li_3;
 
