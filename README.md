@@ -34,7 +34,7 @@ The tests run in `build/venv`, which make creates once with the pins of `require
 | src/ | the generator: geom, tech (layer map, generated rule table), io (GDS, .mag, LEF, CDL), layout (row template, device strips, column placement, wiring, the cell router), check (the rule guard), cells |
 | tools/ | the rule table generator, the size check, the stage timer, the audit of printed truth tables |
 | cells/ | schematics, the source of every device size |
-| benches/ | ngspice decks run by signoff, their generator and post-processing, the truth tables, and the energy study of the decoders with its list of sizings |
+| benches/ | ngspice decks run by signoff, their generator and post-processing, the truth tables, the energy study of the decoders with its list of sizings, and the comparison of TDFFRS's latch with the latch of two cross-coupled STIs |
 | verilog/ | the library's Verilog model, two bits per trit |
 | lef/ | committed LEF views, equal to the rebuilt ones |
 | signoff/ | optern.toml, the locked limits and the pending list |

@@ -1,0 +1,180 @@
+# TDFFRS, the ternary flip-flop with set and reset
+
+Q takes D on the rising edge of CLK. SET_B low forces Q to 2 and RESET_B low forces it to 0, both
+without the clock. With both low, reset wins and Q is 0.
+
+TDFFRS is a master latch, open while CLK is low, followed by a slave latch, open while CLK is high.
+Each latch is one restoring ternary buffer closed into a loop by a feedback transmission gate. The
+buffer is the chosen decoder of the storage node, the same NTI, PTI and two inverters as STI, driving
+STI's output stage wired as a buffer. An input transmission gate writes the storage node while the
+latch is open, and the feedback gate returns the buffer's output to it while the latch holds.
+
+## Ports
+
+| port | kind | level |
+|---|---|---|
+| D | input | trit |
+| CLK | input | binary, rising edge |
+| SET_B | input | binary, active low, asynchronous |
+| RESET_B | input | binary, active low, asynchronous, wins over SET_B |
+| Q | output | trit |
+| VDD, VSS | supply | rails |
+| VMID | supply | VDD/2 |
+| VPB, VNB | bodies | nwell, substrate |
+
+## The latches
+
+STI's output stage drives 2 for an input of 0 and 0 for an input of 2. The buffer gates the same
+six devices with the other polarity of each decode, pti where STI has nti_b and nti where STI has
+pti_b, so the storage node's level comes back out. It needs no more devices than STI's stage.
+
+| net | storage node at 0 | at 1 | at 2 |
+|---|---|---|---|
+| nti | 2 | 0 | 0 |
+| pti | 2 | 2 | 0 |
+| nti_b | 0 | 2 | 2 |
+| pti_b | 0 | 0 | 2 |
+| path to the buffer's output | VSS (nti high) | VMID (pti and nti_b high, nti and pti_b low) | VDD (pti low) |
+
+| latch | storage node | buffer's output | open while | input gate | feedback gate |
+|---|---|---|---|---|---|
+| master | master_store | master_out | CLK low | D to master_store | master_out to master_store |
+| slave | slave_store | Q | CLK high | master_out to slave_store | Q to slave_store |
+
+Each latch holds all three levels on one decoder. A level near a band edge is read by the decoder
+and driven back at its nominal level, so the storage node settles in the output band once the
+latch holds.
+
+## Clocking
+
+One inverter inside the cell makes clk_b from CLK, and every transmission gate takes CLK on one
+device and clk_b on the other.
+
+| CLK | master | slave | Q |
+|---|---|---|---|
+| low | open, master_store follows D | holds | the level taken at the last rising edge |
+| high | holds the level D had at the edge | open, slave_store follows master_out | master_out |
+
+## Set and reset
+
+Set and reset act on both decoders at once, and on nothing else. A forced decoder drives its
+buffer's output to the forced level. A holding latch returns that level to its storage node through
+its feedback gate, and an open slave takes it from the master, so Q keeps it once SET_B and RESET_B
+return high. An open master goes on following D.
+
+- An inverter makes reset from RESET_B. A NOR of SET_B and reset makes set, which is therefore high
+  only while SET_B is low and RESET_B is high.
+- Reset turns off the footer, an nfet between the decoder's n sources and VSS, and two pfets pull nti
+  and pti to VDD. Those are the decodes of 0, and the buffer drives its output to VSS.
+- Set turns off the header, a pfet between the decoder's p sources and VDD, and two nfets pull nti
+  and pti to VSS. Those are the decodes of 2, and the buffer drives its output to VDD.
+- With both low, set stays low and the header stays on, so the decoders take the decodes of 0.
+
+The footer and header cut the side of the decoder that would pull against the forcing devices, so
+the forcing devices never fight a conducting decoder device, whatever the storage node holds.
+
+## Devices
+
+From the schematic, per latch unless the count says otherwise.
+
+| device | model | w / l (um) | fingers | count |
+|---|---|---|---|---|
+| NTI pull-down | nfet_01v8_lvt | 0.50 / 0.25 | 3 | 1 |
+| NTI pull-up | pfet_01v8_hvt | 0.42 / 2.0 | 1 | 1 |
+| PTI pull-up | pfet_01v8_lvt | 0.65 / 0.35 | 1 | 1 |
+| PTI pull-down | nfet_01v8 | 0.42 / 4.0 | 1 | 1 |
+| decode inverters | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 |
+| pull-up to VDD, p pair to VMID | pfet_01v8_lvt | 0.65 / 0.35 | 1 | 3 |
+| pull-down to VSS, n pair to VMID | nfet_01v8 | 0.65 / 0.15 | 1 | 3 |
+| input and feedback gates | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 |
+| footer | nfet_01v8 | 0.65 / 0.15 | 2 | 1 |
+| header | pfet_01v8_lvt | 0.65 / 0.35 | 2 | 1 |
+| reset pull-ups on nti and pti | pfet_01v8_hvt | 0.42 / 0.15 | 1 | 2 |
+| set pull-downs on nti and pti | nfet_01v8 | 0.42 / 0.15 | 1 | 2 |
+| CLK and RESET_B inverters | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 in the cell |
+| set gate | two nfet_01v8 in parallel, two pfet_01v8_hvt in series | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 in the cell |
+
+That is 24 devices in each latch and 8 shared, 56 in all.
+
+## Against the latch of two cross-coupled STIs
+
+The ternary TLG paper (Appendix A.3) builds its D-latch from two cross-coupled STIs, an input
+transmission gate and a feedback transmission gate. We compared that latch with ours as schematics,
+both with the chosen decoder.
+
+- Ours is TDFFRS's slave latch less its set and reset devices. It keeps the decoder, the buffer and
+  both gates.
+- The paper's takes both STIs as STI's schematic has them, and the same two gates as ours. Q is the
+  second STI's output, so both latches hold their storage node's level at Q.
+- Both are open while CLK is high, take CLK and clk_b from outside and are parked with CLK low, D at
+  the stored level.
+
+The counts take in the input and feedback gates. They leave out the clock inverter, which both
+latches of a flip-flop share, and set and reset, which the paper's latch does not have. TDFFRS adds 6
+devices to each latch for them, and shares a RESET_B inverter and the set gate.
+
+| latch | decoders | devices |
+|---|---|---|
+| one restoring buffer and a feedback gate (ours) | 1 | 18 |
+| two cross-coupled STIs (Appendix A.3) | 2 | 32 |
+
+The static currents come from `python3 benches/latch_compare.py`, which runs `benches/latch_compare.sp`
+with both latches at every stored level, one ngspice run on one thread at each corner, on the commit
+that adds this note. It holds each storage node at its level for the operating point and lets it go
+for 1 us, and it refuses the run unless every Q lies in the output band of its level.
+
+| Q | latch | from VDD, tt (uA) | from VDD, ss (uA) | out of VMID, tt (uA) | out of VMID, ss (uA) |
+|---|---|---|---|---|---|
+| 0 | ours | 0.002537 | 0.006893 | -0.0000018 | -0.0000005 |
+| 0 | two STIs | 0.00638 | 0.01752 | -0.001342 | -0.00376 |
+| 1 | ours | 1.414 | 0.6846 | -0.002705 | -0.005662 |
+| 1 | two STIs | 2.825 | 1.364 | -0.002684 | -0.007534 |
+| 2 | ours | 0.003852 | 0.0106 | -0.001339 | -0.00376 |
+| 2 | two STIs | 0.006364 | 0.01745 | -0.001341 | -0.003761 |
+
+- Storing 1, every decoder whose input sits at VMID draws what STI's decoder draws there. Ours has
+  one such decoder and the paper's two, so ours draws half, and a whole TDFFRS draws about what one of
+  the paper's latches does.
+- Storing 0 or 2, both draw leakage only. An output stage that drives 2 leaks into VMID through its
+  p pair. One of the paper's STIs drives 2 whether the latch stores 0 or 2, ours only when it
+  stores 2.
+- The comparison covers devices and static current. We did not compare hold margins or delays.
+
+## Static current
+
+From `signoff sim signoff/optern.toml tdffrs_dc --corner tt,ss --schematic`, in a copy of the commit
+that adds this note with tdffrs added to the cells of `[library]`. It is a schematic run and no
+sign-off. The rows `tdffrs_vdd_current_q0` to `_q2` and `tdffrs_vmid_current_q0` to `_q2` wait for
+TDFFRS's layout.
+
+`tdffrs_dc` holds one flip-flop at each level. It parks CLK low, where the slave holds Q on its own
+loop and the master reads D through its open input gate, so the check of Q looks at a level stored
+by a latch rather than one passed through it. D sits at the stored level, so both decoders see it,
+as they do while the master holds. Both storage nodes are held at the level for the operating point
+and let go for 1 us, and the currents are read only where Q lies in the output band of its level,
+so a level that does not hold voids the run.
+
+| Q | from VDD, tt (uA) | from VDD, ss (uA) | out of VMID, tt (uA) | out of VMID, ss (uA) |
+|---|---|---|---|---|
+| 0 | 0.005063 | 0.01372 | -0.0000036 | -0.0000008 |
+| 1 | 2.809 | 1.359 | -0.006105 | -0.01209 |
+| 2 | 0.007725 | 0.02121 | -0.002679 | -0.007521 |
+
+- Storing 1, both decoders sit at VMID. TDFFRS draws 0.7% less than twice our latch above at both
+  corners, since its header and footer sit in series with each decoder's sources.
+- With CLK parked high instead, in a schematic run that is not kept, every figure moved by less than
+  0.15%.
+- A negative current out of VMID flows into it, and is never counted as a credit.
+
+## Layout
+
+TDFFRS's layout is drawn in another change.
+
+## Open
+
+- The header in series with the decoder's p sources lowers the PTI switching point. In a schematic
+  sweep of D upwards that is not kept, the master's PTI switched at 67.49% of VDD at tt and 68.63% at
+  ss, against 68.11% and 69.19% for STI's schematic, which leaves 2.49% of VDD above the 65% band
+  edge at tt. The NTI point moved by less than 0.02% of VDD. `sti_dc` holds STI's decoder only, so
+  no DC row holds TDFFRS's.
+- Liberty, arcs, setup, hold, recovery and removal wait for the characteriser.
