@@ -13,7 +13,9 @@ import latch_compare  # noqa: E402
 from latch_compare import CompareError  # noqa: E402
 
 # Devices of the TDFFRS latch that set and reset add, left out of the comparison latch
-SET_AND_RESET = {"XMfooter", "XMheader", "XMreset_nti", "XMreset_pti", "XMset_nti", "XMset_pti"}
+SET_AND_RESET = {"XMfooter1", "XMfooter2", "XMfooter3", "XMheader", "XMreset_nti", "XMreset_pti", "XMset_nti", "XMset_pti"}
+# TDFFRS draws the NTI pull-down as three fingers, each in series with a footer
+NTI_FINGERS = ["XMnti_n1", "XMnti_n2", "XMnti_n3"]
 
 
 # HELPERS
@@ -56,6 +58,9 @@ def test_counts_of_the_committed_latches():
 def test_buffer_latch_is_the_slave_of_tdffrs_without_set_and_reset():
     found = latch_compare.subcircuits([ROOT / "cells" / "tdffrs.cdl", latch_compare.NETLISTS[1]])
     slave = {words[0][:-len("_slave")]: words for words in found["tdffrs"] if words[0].endswith("_slave")}
+    fingers = [slave.pop(name) for name in NTI_FINGERS]
+    assert {sizes(words) for words in fingers} == {sizes(fingers[0])}
+    slave["XMnti_n"] = fingers[0][:-1] + ["m=3"]
     assert set(slave) - {words[0] for words in found["buffer_latch"]} == SET_AND_RESET
     for words in found["buffer_latch"]:
         assert sizes(words) == sizes(slave[words[0]]), words[0]

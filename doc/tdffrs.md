@@ -64,14 +64,15 @@ return high. An open master goes on following D.
 
 - An inverter makes reset from RESET_B. A NOR of SET_B and reset makes set, which is therefore high
   only while SET_B is low and RESET_B is high.
-- Reset turns off the footer, an nfet between the decoder's n sources and VSS, and two pfets pull nti
-  and pti to VDD. Those are the decodes of 0, and the buffer drives its output to VSS.
-- Set turns off the header, a pfet between the decoder's p sources and VDD, and two nfets pull nti
-  and pti to VSS. Those are the decodes of 2, and the buffer drives its output to VDD.
+- Reset turns off three footers, one in series with each finger of the NTI pull-down, and two pfets
+  pull nti and pti to VDD. Those are the decodes of 0, and the buffer drives its output to VSS.
+- Set turns off the header in series with the PTI pull-up, and two nfets pull nti and pti to VSS.
+  Those are the decodes of 2, and the buffer drives its output to VDD.
 - With both low, set stays low and the header stays on, so the decoders take the decodes of 0.
 
-The footer and header cut the side of the decoder that would pull against the forcing devices, so
-the forcing devices never fight a conducting decoder device, whatever the storage node holds.
+The footers and the header cut the two strong devices of the decoder that would pull against the
+forcing devices. The forcing devices then meet only the weak NTI pull-up (2 um long) or the weak PTI
+pull-down (4 um long), which they overpower whatever the storage node holds.
 
 ## Devices
 
@@ -79,7 +80,7 @@ From the schematic, per latch unless the count says otherwise.
 
 | device | model | w / l (um) | fingers | count |
 |---|---|---|---|---|
-| NTI pull-down | nfet_01v8_lvt | 0.50 / 0.25 | 3 | 1 |
+| NTI pull-down | nfet_01v8_lvt | 0.50 / 0.25 | 1 | 3 |
 | NTI pull-up | pfet_01v8_hvt | 0.42 / 2.0 | 1 | 1 |
 | PTI pull-up | pfet_01v8_lvt | 0.65 / 0.35 | 1 | 1 |
 | PTI pull-down | nfet_01v8 | 0.42 / 4.0 | 1 | 1 |
@@ -87,14 +88,15 @@ From the schematic, per latch unless the count says otherwise.
 | pull-up to VDD, p pair to VMID | pfet_01v8_lvt | 0.65 / 0.35 | 1 | 3 |
 | pull-down to VSS, n pair to VMID | nfet_01v8 | 0.65 / 0.15 | 1 | 3 |
 | input and feedback gates | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 |
-| footer | nfet_01v8 | 0.65 / 0.15 | 2 | 1 |
-| header | pfet_01v8_lvt | 0.65 / 0.35 | 2 | 1 |
+| footers, one for each NTI pull-down | nfet_01v8_lvt | 0.50 / 0.15 | 1 | 3 |
+| header of the PTI pull-up | pfet_01v8_lvt | 0.65 / 0.35 | 1 | 1 |
 | reset pull-ups on nti and pti | pfet_01v8_hvt | 0.42 / 0.15 | 1 | 2 |
 | set pull-downs on nti and pti | nfet_01v8 | 0.42 / 0.15 | 1 | 2 |
 | CLK and RESET_B inverters | nfet_01v8, pfet_01v8_hvt | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 in the cell |
 | set gate | two nfet_01v8 in parallel, two pfet_01v8_hvt in series | 0.65 / 0.15, 1.0 / 0.15 | 1 | 4 in the cell |
 
-That is 24 devices in each latch and 8 shared, 56 in all.
+That is 28 devices in each latch and 8 shared, 64 in all. The NTI pull-down is drawn as three devices,
+each in series with its own footer, so that each pair shares diffusion without a contact between them.
 
 ## Against the latch of two cross-coupled STIs
 
@@ -110,7 +112,7 @@ both with the chosen decoder.
   the stored level.
 
 The counts take in the input and feedback gates. They leave out the clock inverter, which both
-latches of a flip-flop share, and set and reset, which the paper's latch does not have. TDFFRS adds 6
+latches of a flip-flop share, and set and reset, which the paper's latch does not have. TDFFRS adds 8
 devices to each latch for them, and shares a RESET_B inverter and the set gate.
 
 | latch | decoders | devices |
@@ -168,7 +170,32 @@ so a level that does not hold voids the run.
 
 ## Layout
 
-TDFFRS's layout is drawn in another change.
+TDFFRS is 50 sites (23.00 um) wide and two rows tall on the kit's unithddbl site, 125.12 um2. The master
+latch takes the lower row and the slave the upper one. Each row is planned and routed as a single-row
+cell, and the upper one is mirrored about the shared VDD rail (doc/views.md, section Two-row cells).
+
+| row | from the left |
+|---|---|
+| upper | the slave's output stage, its decoder, set and reset, its transmission gates, the RESET_B inverter and the set gate |
+| lower | the master's output stage, its decoder, set and reset, its transmission gates, the clock inverter |
+
+- Both latches draw the same columns in the same places, up to their transmission gates. Every gate of
+  set, RESET_B, CLK and clk_b has its column to itself from its n gate up to the rail, so the two
+  latches' columns meet there in poly and these four nets cross the rail without any routing. The
+  lower row contacts CLK and clk_b, the upper row set and RESET_B, and the other row leaves them
+  without contacts.
+- In the decoder, the PTI pull-up stands under its header, and each finger of the NTI pull-down shares
+  diffusion with its footer. The footers' columns stand far enough from the PTI strip that their poly
+  passes its end on the way to the rail, and so do the set pull-downs' columns beside the reset pull-ups.
+- The transmission gates take CLK and then clk_b in both rows, with the storage node between them. Their
+  last p terminal is master_out in both latches, one above the other, so master_out crosses the rail as
+  one li1 column from strap to strap. VMID's two stubs are joined by a second crossing.
+- master_out leaves the master's output stage by an mcon whose pad stands across its track, since the
+  stage's own exits crowd the tracks there. Q leaves the slave's stage the same way.
+- The latches' columns sit at least 0.7 um apart. At the pitch the rules allow, the slave's router
+  found no room for set, RESET_B and the decodes among its contacts.
+- master_store and slave_store are labelled on li1 in the top cell, so that benches reach them on the
+  extracted netlist.
 
 ## Open
 
