@@ -147,6 +147,38 @@ def model_codes(name, codes):
     return {pin: "xx" if unknown & set(depends[pin]) else to_code(trit) for pin, trit in outputs.items()}
 
 
+# FLIP-FLOP
+
+def read_binary(percent):
+    """0 or 1 for a control pin driven to VSS or VDD, read with the input bands of levels 0 and 2."""
+    trit = read_input(percent)
+    if trit not in (0, 2):
+        raise ValueError(f"{percent:g}% of VDD is no binary level")
+    return trit // 2
+
+
+def tdffrs(stored, d, rising, set_b, reset_b):
+    """Q of TDFFRS once a step has settled, from the level it stored before the step.
+
+    RESET_B low gives 0 and SET_B low gives 2, both at once and whatever CLK does, and reset wins. Otherwise a
+    rising CLK takes D, and Q keeps its level at any other step.
+    """
+    if reset_b == 0:
+        return 0
+    if set_b == 0:
+        return 2
+    return d if rising else stored
+
+
+def tdffrs_table():
+    """{(stored level, D, CLK rose, SET_B, RESET_B): Q} over every trit and binary level."""
+    table = {}
+    for stored, d in itertools.product(TRITS, repeat=2):
+        for rising, set_b, reset_b in itertools.product((False, True), (0, 1), (0, 1)):
+            table[(stored, d, rising, set_b, reset_b)] = tdffrs(stored, d, rising, set_b, reset_b)
+    return table
+
+
 # FUNCTIONS OF THE PUBLISHED TABLES
 
 # the ternary TLG paper, Section 3.2, Eqn 5

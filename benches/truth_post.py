@@ -23,8 +23,9 @@ class BenchError(Exception):
 
 # SAMPLES
 
-def read_samples(path, names):
-    """{name: volts} of the 'name = number' lines of the deck's sample file, which must hold exactly names."""
+def read_samples(path, names, optional=()):
+    """{name: volts} of the 'name = number' lines of the deck's sample file, which must hold exactly names and
+    any of optional."""
     if not path.is_file():
         raise BenchError(f"no sample file {path}")
     values = {}
@@ -45,7 +46,7 @@ def read_samples(path, names):
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{path} lacks {len(missing)} of {len(names)} values, the first {missing[0]}")
-    unknown = sorted(values.keys() - set(names))
+    unknown = sorted(values.keys() - set(names) - set(optional))
     if unknown:
         raise BenchError(f"{path} holds {unknown[0]}, which the vectors do not give")
     return values
@@ -85,8 +86,8 @@ def model_bench(name, steps):
     return "\n".join(lines)
 
 
-def run_model(name, steps, folder):
-    """[{output pin: trit or None}], one per step, from the Verilog model in Icarus."""
+def run_icarus(name, text, folder):
+    """What a bench prints in Icarus against the Verilog model, its text written to folder as NAME_truth_model.v."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -94,7 +95,7 @@ def run_model(name, steps, folder):
         raise BenchError(f"no Verilog model {VERILOG}")
     bench = folder / f"{name}_truth_model.v"
     program = folder / f"{name}_truth_model.vvp"
-    bench.write_text(model_bench(name, steps))
+    bench.write_text(text)
 
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench), str(VERILOG)],
                               capture_output=True, text=True, cwd=folder)
@@ -103,11 +104,19 @@ def run_model(name, steps, folder):
     ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
     if ran.returncode:
         raise BenchError(f"vvp failed: {(ran.stderr or ran.stdout).strip()[:300]}")
+    return ran.stdout
 
+
+def shown_steps(printed):
+    """{step number: {pin: bits}} of the 'step N PIN=bits ...' lines that a model bench prints."""
+    return {int(match[1]): dict(re.findall(r"(\w+)=(\S+)", match[2]))
+            for match in re.finditer(r"(?m)^step (\d+) (.*)$", printed)}
+
+
+def run_model(name, steps, folder):
+    """[{output pin: trit or None}], one per step, from the Verilog model in Icarus."""
+    shown = shown_steps(run_icarus(name, model_bench(name, steps), folder))
     outputs = ternary.cell(name).outputs
-    shown = {}
-    for match in re.finditer(r"(?m)^step (\d+) (.*)$", ran.stdout):
-        shown[int(match[1])] = dict(re.findall(r"(\w+)=(\S+)", match[2]))
     results = []
     for number in range(1, len(steps) + 1):
         if number not in shown or set(shown[number]) != set(outputs):

@@ -48,7 +48,9 @@ First review
      - high
      - Storage nodes are labelled in the top cell, and the bench pushes 10 nA each way into each node
        during each hold.
-     - not built; pending ``library:fault:tdffrs_master_feedback``
+     - ``tdffrs_truth``, which on the schematic with the master's feedback gates deleted counts 40 errors
+       at tt and 55 at ss (doc/tdffrs_truth.md); the fault itself waits for the layout, pending
+       ``library:fault:tdffrs_master_feedback``
    * - 5
      - A copied CMake build folder keeps absolute paths, so a fault's rebuild compiles the unpatched code.
      - high

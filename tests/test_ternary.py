@@ -101,3 +101,33 @@ def test_unknown_code_reaches_only_the_outputs_it_can_change(monkeypatch, bad):
     assert ternary.model_codes("probe", {"A": bad, "B": "10"}) == {"Y": "xx", "Z": "10"}
     assert ternary.model_codes("probe", {"A": "01", "B": bad}) == {"Y": "01", "Z": "xx"}
     assert ternary.model_codes("tha", {"A": "00", "B": bad}) == {"S": "xx", "C": "xx"}
+
+
+# FLIP-FLOP
+
+def test_flip_flop_table_covers_every_case():
+    table = ternary.tdffrs_table()
+    assert len(table) == 3 * 3 * 2 * 2 * 2
+    assert set(table.values()) == set(ternary.TRITS)
+
+
+@pytest.mark.parametrize("rising", [False, True])
+@pytest.mark.parametrize("stored", ternary.TRITS)
+@pytest.mark.parametrize("d", ternary.TRITS)
+def test_flip_flop_controls_win_over_the_clock(rising, stored, d):
+    table = ternary.tdffrs_table()
+    assert table[(stored, d, rising, 1, 0)] == 0
+    assert table[(stored, d, rising, 0, 0)] == 0
+    assert table[(stored, d, rising, 0, 1)] == 2
+    assert table[(stored, d, rising, 1, 1)] == (d if rising else stored)
+
+
+@pytest.mark.parametrize("percent, level", [(0.0, 0), (15.0, 0), (85.0, 1), (100.0, 1), (104.0, 1)])
+def test_binary_levels(percent, level):
+    assert ternary.read_binary(percent) == level
+
+
+@pytest.mark.parametrize("percent", [15.001, 35.0, 50.0, 84.999])
+def test_binary_level_between_the_rails_fails(percent):
+    with pytest.raises(ValueError, match="no binary level"):
+        ternary.read_binary(percent)

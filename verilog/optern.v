@@ -98,3 +98,53 @@ module tha (
     assign C = c;
 
 endmodule
+
+module tdffrs (
+    input  [1:0] D,
+    input        CLK,
+    input        SET_B,
+    input        RESET_B,
+    output [1:0] Q
+`ifdef USE_POWER_PINS
+    ,
+    input        VDD,
+    input        VSS,
+    input        VMID,
+    input        VPB,
+    input        VNB
+`endif
+);
+
+    reg [1:0] q;
+    reg       clock;
+
+    function [1:0] trit;
+        input [1:0] code;
+        case (code)
+            2'b00, 2'b01, 2'b10: trit = code;
+            default:             trit = 2'bxx;
+        endcase
+    endfunction
+
+    // Set and reset act on their levels, so releasing reset while SET_B is low gives 2
+    always @(SET_B or RESET_B)
+        if (RESET_B === 1'b0)
+            q = 2'b00;
+        else if (RESET_B === 1'b1 && SET_B === 1'b0)
+            q = 2'b10;
+        else if (RESET_B !== 1'b1 || SET_B !== 1'b1)
+            q = 2'bxx;
+
+    // A rising edge to or from x or z may or may not have taken D
+    always @(CLK) begin
+        if (RESET_B === 1'b1 && SET_B === 1'b1)
+            if (clock === 1'b0 && CLK === 1'b1)
+                q <= trit(D);
+            else if (clock !== 1'b1 && CLK !== 1'b0 && q !== trit(D))
+                q <= 2'bxx;
+        clock = CLK;
+    end
+
+    assign Q = q;
+
+endmodule

@@ -26,6 +26,9 @@ Liberty, it is the bus P[1:0]:
 P[1] is high for 2 and P[0] for 1. The code 2'b11 never occurs, and a model that sees it, or an x or z,
 drives 2'bxx on every output it affects.
 
+A binary pin of a ternary cell, such as TDFFRS's CLK, SET_B and RESET_B, is driven to VSS or VDD and is
+one bit in the model.
+
 ## Port order
 
 Signals first, then VDD, VSS, VMID, VPB and VNB. A binary cell has no VMID. The cells are tapless, so

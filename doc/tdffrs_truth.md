@@ -1,0 +1,147 @@
+# TDFFRS's truth bench
+
+TDFFRS is an edge flip-flop built from two latches. The master is open while CLK is low and the slave
+while CLK is high, so Q takes D on the rising edge. SET_B low forces 2 and RESET_B low forces 0, at once
+and whatever the clock does, and reset wins. Each latch stores its level on a labelled node,
+`master_store` or `slave_store`, which in the hold phase sits on the latch's buffer output through a
+feedback transmission gate.
+
+The bench `tdffrs_truth` walks the cell through 178 steps in one ngspice run, compares each settled Q
+with the definition in `benches/ternary.py` and with the Verilog model in Icarus, and pushes a small
+current into each storage node while its latch holds. `benches/make_tdffrs_deck.py` writes the deck
+and `benches/tdffrs_post.py` judges each run.
+
+## Verilog model
+
+| port | kind | in the model |
+|---|---|---|
+| D | input | trit, D[1:0] |
+| CLK | input | binary, driven to VSS or VDD |
+| SET_B, RESET_B | input | binary, active low |
+| Q | output | trit, Q[1:0] |
+| VDD, VSS, VMID, VPB, VNB | supply | under USE_POWER_PINS |
+
+| condition | Q |
+|---|---|
+| RESET_B low | 0 at once |
+| SET_B low, RESET_B high | 2 at once |
+| both high, CLK rises | D, or 2'bxx where D is 2'b11, x or z |
+| both high, otherwise | holds |
+| SET_B or RESET_B at x or z, reset not low | 2'bxx |
+| CLK rises to or from x or z | 2'bxx, unless Q already equals D |
+
+Set and reset act on their levels, so releasing RESET_B while SET_B is still low gives 2.
+
+## The walk
+
+Every step starts with a linear 200 ps ramp on each input that changes, as in the other truth decks,
+holds to its end and is sampled there. Q drives two STIs. D never moves with a clock edge, and set and
+reset are released only in steps where CLK stays put.
+
+| section | steps | what it drives |
+|---|---|---|
+| start | 2 | RESET_B low with CLK high, then released |
+| captures | 27 | nine captures that take Q from every level to every level; D moves while CLK is high |
+| band edges | 21 | D at 15, 35, 65 and 85% of VDD, each captured after D and Q sat at the nominal level across the edge's switching gap |
+| set and reset | 57 | from each stored level, SET_B and then RESET_B pulled low and released once with CLK high and once with CLK low, each followed by a capture |
+| both low | 13 | SET_B and RESET_B low together in each clock phase, a rising edge while both are low, and each released first once |
+| hold | 58 | each level held by the master (CLK high) and then by the slave (CLK low), with 10 nA pushed into the holding latch's node |
+
+Steps last 60 ns, and the hold steps 500 ns. For each latch and level, 10 nA flows into the node for
+2 us and then out of it for 2 us, while D moves to another level every 500 ns. The slave is open while
+the master holds, so Q shows the master's level throughout, and the falling edge after the push hands
+that level to the slave before Q is sampled again. The run lasts 31.8 us.
+
+- On the schematic at ss, Q settles within 0.1% of VDD 18.4 ns after its slowest edge, the capture of
+  D at 65% with Q at 2, so 60 ns steps give 3.3 times that.
+- The deck's largest time step is 200 ps instead of the truth decks' 20 ps. With 20 ps, ngspice stopped
+  at 16.3 us on a time step too small. Up to there, every sample of the 200 ps run lay within 0.01% of
+  VDD of the 20 ps run.
+
+## Judgement
+
+| sample | counts as an error when | level figures |
+|---|---|---|
+| Q | it lies outside the input band of the level meant | low_max_pct, mid_dev_pct, high_min_pct |
+| Q in Icarus | it differs from the level meant | none |
+| storage node in a hold step | it lies outside the output band of the level meant | none |
+
+A storage node in hold sits on its buffer through the feedback gate, so it is held to the output band.
+The inputs must sit within 1% of VDD of their vectors, or the run fails as a deck that does not match
+the vectors. A missing, repeated or unreadable sample fails the run, as in `truth_post.py`.
+
+The bench also times the six captures of the walk that move Q, from CLK at VDD/2 to Q's last crossing
+of the midpoint between its two levels, and prints them as `clk_to_q_A_B_ps`. Q's crossing is measured
+outside the deck's failure count, so that a Q that never arrives gives errors and not a void run. A
+missing crossing in a run without errors fails it.
+
+## Results on the schematic
+
+TDFFRS is not in `[library] cells` yet, so we ran `signoff sim signoff/optern.toml tdffrs_truth
+--corner tt --schematic` and `--corner ss` in a copy of the work tree with "tdffrs" added to the
+copy's cells. The layout is not drawn, so nothing here is on an extracted netlist.
+
+| figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
+|---|---|---|---|
+| errors (178 steps) | 3 | 0 | 0 |
+| highest Q meant as 0, % of VDD | 0.0060 | 0.0043 | 5 |
+| largest distance of Q from VMID, % of VDD | 49.9995 | 0.0584 | 5 |
+| lowest Q meant as 2, % of VDD | 99.9957 | 99.9917 | 95 |
+| largest distance of a storage node from its level in the hold steps, mV | 0.55 | 1.66 | none |
+| wall time of `signoff sim`, s | 86 | 81 | none |
+
+| Q | clock to Q at tt, ps | clock to Q at ss, ps |
+|---|---|---|
+| 0 to 1 | 905.4 | 2041.8 |
+| 0 to 2 | 1304.9 | 2102.6 |
+| 1 to 0 | 1823.5 | 3145.9 |
+| 1 to 2 | 1225.0 | 1940.0 |
+| 2 to 0 | 2410.0 | 4059.0 |
+| 2 to 1 | 2931.9 | 4559.4 |
+
+The captures of 0 from 0, 1 from 1 and 2 from 2 leave Q where it was and have no crossing to time.
+
+### Capture at 65% of VDD at tt
+
+At tt the capture of D at 65% of VDD with Q at 2 gives Q = 2 where the definition and the model give 1,
+and the two samples after it follow. With the master open, master_store sits at D, 1.170 V, below the
+master's PTI switching point of 1.215 V (67.5% of VDD, from a DC sweep of the schematic), and
+master_out settles at 0.930 V. At the rising edge the slave's pass gate joins master_out to
+slave_store, still at 1.8 V, while the master's feedback gate joins master_out to master_store. The
+slave's charge lifts all three to about 1.24 V within 1 ns. master_store is then past the switching
+point, and the master latches 2. At ss the switching point is 68.6% of VDD and the capture holds. This
+is a fault of the schematic, `cells/tdffrs.cdl`, which the bench leaves for the cell's design.
+
+### Master feedback cut
+
+We deleted the two `XMhold_*_master` lines from the copy's `cells/tdffrs.cdl` and ran the same two
+commands. The run counts 40 errors at tt and 55 at ss.
+
+- In the master's hold steps, every master_store sample of levels 0 and 1 but the last, and the last
+  three of level 2, leave the output band, and Q leaves its band at five samples of each of levels 0
+  and 1. That makes 27 errors at tt and 28 at ss, where one more Q of level 2 reads wrong.
+- At ss the node of level 2 ends at 1.001 V, which the falling edge hands to the slave, so the step at
+  the edge and the slave's 16 samples that follow count too.
+- Without feedback, a set or reset released while CLK is high loses its level, which gives the other 13
+  at tt and 10 at ss.
+
+| stored level, push | master_store in 2 us at tt | estimate at tt | master_store in 2 us at ss | estimate at ss |
+|---|---|---|---|---|
+| 0, into the node | 0 to 1.073 V | +1.30 V | 0 to 1.108 V | +1.31 V |
+| 1, into the node | 0.9 to 1.815 V | +1.14 V | 0.8 to 1.738 V | +1.15 V |
+| 2, out of the node | 2.211 to 1.282 V | -1.09 V | 1.952 to 1.001 V | -1.16 V |
+
+At level 2 the push into the node stops about 0.4 V above VDD, where the pass gate's junction to the
+nwell conducts, and the push out then starts from there. The estimate takes C as the gate capacitance
+of the four decoder devices on master_store, cgg of each BSIM4 device at each voltage in a DC sweep of
+the schematic with the master open, and finds how far 10 nA for 2 us, 20 fC, carries the node. That C is
+12.6, 16.7 and 18.3 fF at tt with the node at 0, VMID and VDD. The node moves 82 to 85% of the
+estimate, since the pass gate's diffusion and the decoder's outputs swinging against its gates add
+charge. W·L·Cox of the four gates, 25.8 fF, would give 0.78 V: devices that are off show less than their
+full oxide capacitance.
+
+## Open
+
+- TDFFRS is not in `[library] cells`, so the rows `tdffrs_*` fail in `signoff run` and stay pending.
+- The step length and the 200 ps time step are to be checked again on the extracted netlist.
+- The faults `tdffrs_d_set_swap` and `tdffrs_master_feedback` need the layout.
