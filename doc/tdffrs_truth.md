@@ -41,7 +41,7 @@ reset are released only in steps where CLK stays put.
 | section | steps | what it drives |
 |---|---|---|
 | start | 2 | RESET_B low with CLK high, then released |
-| captures | 27 | nine captures that take Q from every level to every level; D moves while CLK is high |
+| captures | 27 | nine captures that take Q from every level to every level, D moving while CLK is high |
 | band edges | 21 | D at 15, 35, 65 and 85% of VDD, each captured after D and Q sat at the nominal level across the edge's switching gap |
 | set and reset | 57 | from each stored level, SET_B and then RESET_B pulled low and released once with CLK high and once with CLK low, each followed by a capture |
 | both low | 13 | SET_B and RESET_B low together in each clock phase, a rising edge while both are low, and each released first once |
@@ -88,7 +88,7 @@ copy's cells. The layout is not drawn, so nothing here is on an extracted netlis
 | largest distance of Q from VMID, % of VDD | 49.9995 | 0.0584 | 5 |
 | lowest Q meant as 2, % of VDD | 99.9957 | 99.9917 | 95 |
 | largest distance of a storage node from its level in the hold steps, mV | 0.55 | 1.66 | none |
-| wall time of `signoff sim`, s | 86 | 81 | none |
+| wall time of `signoff sim`, s | 85 | 80 | none |
 
 | Q | clock to Q at tt, ps | clock to Q at ss, ps |
 |---|---|---|
@@ -104,13 +104,14 @@ The captures of 0 from 0, 1 from 1 and 2 from 2 leave Q where it was and have no
 ### Capture at 65% of VDD at tt
 
 At tt the capture of D at 65% of VDD with Q at 2 gives Q = 2 where the definition and the model give 1,
-and the two samples after it follow. With the master open, master_store sits at D, 1.170 V, below the
-master's PTI switching point of 1.215 V (67.5% of VDD, from a DC sweep of the schematic), and
-master_out settles at 0.930 V. At the rising edge the slave's pass gate joins master_out to
-slave_store, still at 1.8 V, while the master's feedback gate joins master_out to master_store. The
-slave's charge lifts all three to about 1.24 V within 1 ns. master_store is then past the switching
-point, and the master latches 2. At ss the switching point is 68.6% of VDD and the capture holds. This
-is a fault of the schematic, `cells/tdffrs.cdl`, which the bench leaves for the cell's design.
+and the two samples after it follow. We wrote the waveforms of the same walk, with 50 ns steps, in a
+scratch run and swept D at DC to see why. With the master open, master_store sits at D, 1.170 V, below
+the master's PTI switching point of 1.215 V (67.5% of VDD), and master_out settles at 0.930 V. At the
+rising edge the slave's pass gate joins master_out to slave_store, still at 1.8 V, while the master's
+feedback gate joins master_out to master_store. The slave's charge lifts all three to about 1.24 V
+within 1 ns. master_store is then past the switching point, and the master latches 2. At ss the
+switching point is 68.6% of VDD and the capture holds. This is a fault of the schematic,
+`cells/tdffrs.cdl`, which the bench leaves for the cell's design.
 
 ### Master feedback cut
 
@@ -131,14 +132,14 @@ commands. The run counts 40 errors at tt and 55 at ss.
 | 1, into the node | 0.9 to 1.815 V | +1.14 V | 0.8 to 1.738 V | +1.15 V |
 | 2, out of the node | 2.211 to 1.282 V | -1.09 V | 1.952 to 1.001 V | -1.16 V |
 
-At level 2 the push into the node stops about 0.4 V above VDD, where the pass gate's junction to the
+At level 2 the push into the node stops 0.35 to 0.41 V above VDD, where the pass gate's junction to the
 nwell conducts, and the push out then starts from there. The estimate takes C as the gate capacitance
 of the four decoder devices on master_store, cgg of each BSIM4 device at each voltage in a DC sweep of
 the schematic with the master open, and finds how far 10 nA for 2 us, 20 fC, carries the node. That C is
-12.6, 16.7 and 18.3 fF at tt with the node at 0, VMID and VDD. The node moves 82 to 85% of the
-estimate, since the pass gate's diffusion and the decoder's outputs swinging against its gates add
-charge. W·L·Cox of the four gates, 25.8 fF, would give 0.78 V: devices that are off show less than their
-full oxide capacitance.
+12.6, 16.7 and 18.3 fF at tt with the node at 0, VMID and VDD. The node moves 80 to 85% of the
+estimate. The estimate leaves out the pass gate's diffusion and the charge that the decoder's outputs
+draw through their gate overlap as they swing against the node. Taking C as W·L·Cox of the four
+gates, 25.8 fF, would give 0.78 V, but a device that is off shows less than its full oxide capacitance.
 
 ## Open
 
