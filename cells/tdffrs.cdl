@@ -32,10 +32,14 @@ XMmid_p1_master master_out nti_master mid_p_master VPB sky130_fd_pr__pfet_01v8_l
 XMmid_p2_master mid_p_master pti_b_master VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * MASTER, OPEN WHILE CLK IS LOW: INPUT AND FEEDBACK TRANSMISSION GATES
+* The master's feedback gate and the slave's input gate are long. At the rising edge the slave's
+* storage node, still at Q's old level, dumps its charge onto master_out just as the master's feedback
+* closes; with short gates that kick carried a master storage node held at 65% of VDD past its PTI
+* switching point at tt, and the master took 2.
 XMpass_n_master D clk_b master_store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMpass_p_master D CLK master_store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
-XMhold_n_master master_out CLK master_store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMhold_p_master master_out clk_b master_store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+XMhold_n_master master_out CLK master_store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.75 m=1
+XMhold_p_master master_out clk_b master_store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.75 m=1
 
 * SLAVE, OPEN WHILE CLK IS HIGH: DECODER OF THE STORAGE NODE
 * Reset cuts each finger of the strong NTI pull-down and set cuts the strong PTI pull-up, so that
@@ -70,8 +74,8 @@ XMmid_p1_slave Q nti_slave mid_p_slave VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=
 XMmid_p2_slave mid_p_slave pti_b_slave VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * SLAVE, OPEN WHILE CLK IS HIGH: INPUT AND FEEDBACK TRANSMISSION GATES
-XMpass_n_slave master_out CLK slave_store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMpass_p_slave master_out clk_b slave_store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+XMpass_n_slave master_out CLK slave_store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.75 m=1
+XMpass_p_slave master_out clk_b slave_store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.75 m=1
 XMhold_n_slave Q clk_b slave_store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMhold_p_slave Q CLK slave_store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 

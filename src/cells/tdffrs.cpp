@@ -11,9 +11,12 @@ namespace {
 
 using layout::Polarity;
 
-// Least pitch of the latches' columns. At the pitch the rules allow, the slave's router found no room
-// for set, RESET_B and the decodes among its contacts; pitches of 0.65 to 0.75 um route.
-constexpr Coord latch_pitch = 700;
+// Least pitch of the latches' columns, and room between the slave's transmission gates and the logic
+// beside them. At the pitches the rules allow, the slave's router found no room for set, RESET_B and
+// the decodes among its contacts. Neither value is a margin: the router settles for some pitches and
+// not for others near them, with and without the planted faults, and these were tried with both.
+constexpr Coord latch_pitch = 600;
+constexpr Coord logic_room = 1000;
 
 // The first li1 strap of a net among the strips, where a pin or a label goes
 geom::Rect strap_of(const std::vector<layout::Strip>& strips, const std::string& net) {
@@ -86,8 +89,15 @@ int plan_latch(layout::ColumnPlan& plan, Parts& parts, const std::string& latch,
 int plan_gates(layout::ColumnPlan& plan, Parts& parts, const std::string& latch, const std::string& input,
                const std::string& feedback, int column) {
     const std::string store = latch + "_store";
-    plan.add(parts.strip(Polarity::n, {{feedback}, {store}, {input}}, {"CLK", "clk_b"}), {column, column + 1});
-    plan.add(parts.strip(Polarity::p, {{input}, {store}, {feedback}}, {"CLK", "clk_b"}), {column, column + 1});
+    const auto n = parts.strip(Polarity::n, {{feedback}, {store}, {input}}, {"CLK", "clk_b"});
+    const auto p = parts.strip(Polarity::p, {{input}, {store}, {feedback}}, {"CLK", "clk_b"});
+    plan.add(n, {column, column + 1});
+    plan.add(p, {column, column + 1});
+
+    // One gate of each column is long, in different rows, and a single contact row serves both columns,
+    // so the columns stand apart by both long halves and the poly spacing
+    const Coord clk = std::max(n.gates[0].length, p.gates[0].length), clk_b = std::max(n.gates[1].length, p.gates[1].length);
+    plan.gap_before(column + 1, clk / 2 + tech::rule::poly_2 + clk_b / 2);
     return column + 2;
 }
 
@@ -117,6 +127,7 @@ layout::Cell tdffrs(const io::Subcircuit& schematic) {
     plan_latch(upper_plan, parts, "slave", 0);
     plan_gates(upper_plan, parts, "slave", "Q", "master_out", gates);
     plan_stacks(upper_plan, parts, {{{"XMreset_n"}, {"XMreset_p"}}, {{"XMset_n1", "XMset_n2"}, {"XMset_p1", "XMset_p2"}}}, logic);
+    upper_plan.gap_before(logic, logic_room);
     parts.all_taken();
     for (int k = 1; k < logic; ++k) {
         lower_plan.gap_before(k, latch_pitch);
