@@ -18,8 +18,8 @@ XMmid_p1 Q nti mid_p VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 XMmid_p2 mid_p pti_b VMID VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 m=1
 
 * INPUT AND FEEDBACK TRANSMISSION GATES
-XMpass_n D CLK store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMpass_p D CLK_B store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+XMpass_n D CLK store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.75 m=1
+XMpass_p D CLK_B store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.75 m=1
 XMhold_n Q CLK_B store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMhold_p Q CLK store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 .ends
@@ -30,8 +30,8 @@ Xfirst store inverted VDD VSS VMID VPB VNB sti
 Xsecond inverted Q VDD VSS VMID VPB VNB sti
 
 * INPUT AND FEEDBACK TRANSMISSION GATES
-XMpass_n D CLK store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
-XMpass_p D CLK_B store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+XMpass_n D CLK store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.75 m=1
+XMpass_p D CLK_B store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.75 m=1
 XMhold_n Q CLK_B store VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 XMhold_p Q CLK store VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 .ends

@@ -149,9 +149,10 @@ def main(argv=None, environ=None):
     for before, after in uncrossed:
         print(f"tdffrs_post: Q never crossed between levels {before} and {after}, so that delay is not given",
               file=sys.stderr)
+    # A level that no settled Q reads correctly is already counted in errors. The run keeps its figures,
+    # so that a flip-flop that never reaches a level fails its rows on a value rather than on a void run.
     if missing:
         print(f"tdffrs_post: no settled Q reads as level {missing[0]}, which the vectors expect", file=sys.stderr)
-        return 1
     return 0
 
 

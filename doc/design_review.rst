@@ -49,13 +49,15 @@ First review
      - Storage nodes are labelled in the top cell, and the bench pushes 10 nA each way into each node
        during each hold.
      - ``tdffrs_truth``, which on the schematic with the master's feedback gates deleted counts 40 errors
-       at tt and 55 at ss (doc/tdffrs_truth.md); the fault itself waits for the layout, pending
-       ``library:fault:tdffrs_master_feedback``
+       at tt and 55 at ss (doc/tdffrs_truth.md), and signoff's ``[[fault]]`` tdffrs_master_feedback_cut,
+       planted in schematic and layout alike, which must fail spec row tdffrs_errors
    * - 5
      - A copied CMake build folder keeps absolute paths, so a fault's rebuild compiles the unpatched code.
      - high
      - Each fault's build configures a fresh tree inside the copy, ``cmake -S . -B build/fault``.
-     - no fault exists yet; pending ``library:fault:*``
+     - the two ``[[fault]]`` entries of TDFFRS, each of which builds ``build/fault`` in the copy and
+       redraws TDFFRS alone; the incrementer's fault waits for the tiler, pending
+       ``library:fault:inc4_vmid_short``
    * - 6
      - A level-1 output at the edge of a 10% band sits on the NTI switching point, and benches that drive
        only nominal levels cannot see it.
@@ -135,7 +137,8 @@ Second review
      - Well and substrate taps inside every cell too wide to be served from its sides, now superseded
        by finding 11 below. Every cell is tapless and at most 59 sites wide, and TAP columns at most 60
        sites apart serve it.
-     - ``tests/test_cell_widths.py``; TDFFRS is not built, pending ``library:cell:tdffrs``
+     - ``tests/test_cell_widths.py``, which holds the tapless TDFFRS, two rows tall and 49 sites wide, to
+       59 sites
    * - 5
      - A bare transmission gate passes a band-edge input unchanged, so its output leaves the output band.
      - high
@@ -168,8 +171,8 @@ The findings keep the reviewer's numbers, which follow on from those of the firs
      - Every cell is tapless and at most 59 sites (27.14 um) wide. The slice tiler and the block script
        place TAP columns at the same x in every row, at most 60 sites apart, before placement.
      - ``tests/test_cell_widths.py`` reads the prBoundary of every cell built into build/cells, the
-       two-row THA among them at 58 sites, and refuses one wider than 59 sites.
-       ``tests/test_two_row_cells.py`` holds THA to the two-row template. The routed check of tcount
+       two-row THA and TDFFRS among them at 58 and 49 sites, and refuses one wider than 59 sites.
+       ``tests/test_two_row_cells.py`` holds both to the two-row template. The routed check of tcount
        with a two-row THA and TDFFRS is not built, pending ``library:block:tcount``
    * - 12
      - With A falling from 2 to 0 at a 20 ps slew, STI's Y runs from 0 to 2 through the level-1 band

@@ -278,3 +278,13 @@ def test_model_bench_drives_each_step():
     bench = tdffrs_post.model_bench(STEPS)
     assert len(re.findall(r"(?m)^        #\d+ \$display\(\"step \d+ Q=%b\", Q\);$", bench)) == len(STEPS)
     assert "D = 2'b00; CLK = 1'b1; SET_B = 1'b1; RESET_B = 1'b0;" in bench.split("\n")[13]
+
+
+def test_level_never_reached_counts_as_errors(tmp_path):
+    text = clean_text()
+    for name in re.findall(r"(?m)^(q_\d+) ", text):
+        text = with_value(text, name, 0.0)
+    code, figures, message = post_on(tmp_path, text)
+    assert code == 0
+    assert figures["errors"] > 0
+    assert "no settled Q reads as level 1" in message

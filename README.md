@@ -11,6 +11,7 @@ The generator is one C++17 program, `optern`. It reads each cell's schematic fro
 | sti | Y = 2 - A | drawn and signed off in its drawn checks and benches |
 | tmin | Y = min(A, B) | drawn and signed off in its drawn checks and benches |
 | tha | S = (A + B) mod 3, C = floor((A + B) / 3) | drawn two rows tall and signed off in its drawn checks and benches |
+| tdffrs | Q takes D on the rising edge of CLK, SET_B low forces 2, RESET_B low forces 0 and wins | drawn two rows tall and signed off in its drawn checks and benches, with two planted faults caught |
 
 Every other cell, slice, view and flow of the specification is still to come; `signoff/pending` lists each with its reason.
 
@@ -25,7 +26,7 @@ The project needs a machine with the sky130A kit under `PDK_ROOT`, ngspice, Magi
 
 The tests run in `build/venv`, which make creates once with the pins of `requirements.txt` and makes again only when that file changes. It holds pytest, gdstk and klayout for the tests, matplotlib for plots, and numpy as they need it. `make test PYTHON=...` runs them with another interpreter instead, which then brings its own packages.
 
-`.ci/run` installs the apt packages the project uses (libboost-dev, cmake, g++, make and python3-venv), runs `make check` and prints `signoff/pending`. Every package the specification names is served by Debian or PyPI here, so nothing stands in for one.
+`.ci/run` installs the apt packages the project uses (libboost-dev, cmake, g++, make, patch and python3-venv), runs `make check` and prints `signoff/pending`. Every package the specification names is served by Debian or PyPI here, so nothing stands in for one.
 
 ## Layout of the repository
 

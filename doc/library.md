@@ -2,14 +2,15 @@
 
 The library holds the ternary cells of the architecture plan (section Cells), drawn one at a time
 through the same path: schematic, generated layout, extraction, a truth bench that signoff runs at tt
-and ss, and every drawn check. STI, TMIN and THA are drawn, THA two rows tall on the kit's unithddbl
-site. The rest are rows of `signoff/pending`.
+and ss, and every drawn check. STI, TMIN, THA and TDFFRS are drawn, THA and TDFFRS two rows tall on
+the kit's unithddbl site. The rest are rows of `signoff/pending`.
 
 | cell | function | rows | sites | area (um2) | note |
 |---|---|---|---|---|---|
 | STI | Y = 2 - A | 1 | 26 | 32.53 | doc/sti.md |
 | TMIN | Y = min(A, B) | 1 | 46 | 57.56 | doc/tmin.md |
 | THA | S = (A + B) mod 3, C = floor((A + B) / 3) | 2 | 58 | 145.14 | doc/tha.md |
+| TDFFRS | edge flip-flop, SET_B and RESET_B active low, reset wins | 2 | 49 | 122.62 | doc/tdffrs.md |
 
 The areas are the figures of `signoff run signoff/optern.toml` in the `make check` of the commit that
 adds this table.
@@ -34,7 +35,6 @@ Applications of XOR Gate Using Ternary Logic (Table 5) disagrees at 1+1, 1+2, 2+
 | cell | function | rule it must keep |
 |---|---|---|
 | TMAX | max of A and B | decoders of both inputs, networks to VSS, VMID and VDD |
-| TDFFRS | edge flip-flop, SET_B and RESET_B active low, reset wins | tapless and at most 59 sites wide, one or two rows tall; storage nodes labelled in the top cell |
 | TLATCH | D-latch, open while CLK is high | storage nodes labelled in the top cell |
 | TGATE | Y follows A while EN is high | two STIs in series ahead of the gate, so a band-edge input leaves in the output band; A is an input and Y an output |
 | NTI, PTI | the decoders as cells | binary outputs |

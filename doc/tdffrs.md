@@ -127,8 +127,8 @@ for 1 us, and it refuses the run unless every Q lies in the output band of its l
 
 | Q | latch | from VDD, tt (uA) | from VDD, ss (uA) | out of VMID, tt (uA) | out of VMID, ss (uA) |
 |---|---|---|---|---|---|
-| 0 | ours | 0.002537 | 0.006893 | -0.0000018 | -0.0000005 |
-| 0 | two STIs | 0.00638 | 0.01752 | -0.001342 | -0.00376 |
+| 0 | ours | 0.002535 | 0.006886 | -0.0000018 | -0.0000005 |
+| 0 | two STIs | 0.006379 | 0.01751 | -0.001342 | -0.00376 |
 | 1 | ours | 1.414 | 0.6846 | -0.002705 | -0.005662 |
 | 1 | two STIs | 2.825 | 1.364 | -0.002684 | -0.007534 |
 | 2 | ours | 0.003852 | 0.0106 | -0.001339 | -0.00376 |
@@ -144,10 +144,8 @@ for 1 us, and it refuses the run unless every Q lies in the output band of its l
 
 ## Static current
 
-From `signoff sim signoff/optern.toml tdffrs_dc --corner tt,ss --schematic`, in a copy of the commit
-that adds this note with tdffrs added to the cells of `[library]`. It is a schematic run and no
-sign-off. The rows `tdffrs_vdd_current_q0` to `_q2` and `tdffrs_vmid_current_q0` to `_q2` wait for
-TDFFRS's layout.
+From `signoff sim signoff/optern.toml tdffrs_dc --corner tt,ss` on the extracted netlist of commit
+843ea25, whose layout is the one committed here.
 
 `tdffrs_dc` holds one flip-flop at each level. It parks CLK low, where the slave holds Q on its own
 loop and the master reads D through its open input gate, so the check of Q looks at a level stored
@@ -158,19 +156,18 @@ so a level that does not hold voids the run.
 
 | Q | from VDD, tt (uA) | from VDD, ss (uA) | out of VMID, tt (uA) | out of VMID, ss (uA) |
 |---|---|---|---|---|
-| 0 | 0.005063 | 0.01372 | -0.0000036 | -0.0000008 |
-| 1 | 2.809 | 1.359 | -0.006105 | -0.01209 |
-| 2 | 0.007725 | 0.02121 | -0.002679 | -0.007521 |
+| 0 | 0.005059 | 0.01375 | -0.0000035 | 0.0000012 |
+| 1 | 2.828 | 1.369 | -0.006955 | -0.01297 |
+| 2 | 0.007724 | 0.02122 | -0.002679 | -0.007516 |
 
-- Storing 1, both decoders sit at VMID. TDFFRS draws 0.7% less than twice our latch above at both
-  corners, since its header and footer sit in series with each decoder's sources.
+- Storing 1, both decoders sit at VMID and each draws what STI's decoder draws there.
 - With CLK parked high instead, in a schematic run that is not kept, every figure moved by less than
   0.15%.
 - A negative current out of VMID flows into it, and is never counted as a credit.
 
 ## Layout
 
-TDFFRS is 50 sites (23.00 um) wide and two rows tall on the kit's unithddbl site, 125.12 um2. The master
+TDFFRS is 49 sites (22.54 um) wide and two rows tall on the kit's unithddbl site, 122.62 um2. The master
 latch takes the lower row and the slave the upper one. Each row is planned and routed as a single-row
 cell, and the upper one is mirrored about the shared VDD rail (doc/views.md, section Two-row cells).
 
@@ -192,16 +189,19 @@ cell, and the upper one is mirrored about the shared VDD rail (doc/views.md, sec
   one li1 column from strap to strap. VMID's two stubs are joined by a second crossing.
 - master_out leaves the master's output stage by an mcon whose pad stands across its track, since the
   stage's own exits crowd the tracks there. Q leaves the slave's stage the same way.
-- The latches' columns sit at least 0.7 um apart. At the pitch the rules allow, the slave's router
-  found no room for set, RESET_B and the decodes among its contacts.
+- The latches' columns sit at least 0.6 um apart, and the slave's logic stands 1 um from its gates. At
+  the pitches the rules allow, the slave's router found no room for set, RESET_B and the decodes among
+  its contacts. Neither value is a margin. The router settles at some pitches and not at others near
+  them, and we kept values that route both with and without the planted faults.
 - master_store and slave_store are labelled on li1 in the top cell, so that benches reach them on the
   extracted netlist.
 
 ## Open
 
-- The header in series with the decoder's p sources lowers the PTI switching point. In a schematic
-  sweep of D upwards that is not kept, the master's PTI switched at 67.49% of VDD at tt and 68.63% at
-  ss, against 68.11% and 69.19% for STI's schematic, which leaves 2.49% of VDD above the 65% band
-  edge at tt. The NTI point moved by less than 0.02% of VDD. `sti_dc` holds STI's decoder only, so
-  no DC row holds TDFFRS's.
+- The header in series with the PTI pull-up lowers the PTI switching point. In a schematic sweep of D
+  upwards on the first schematic, which is not kept, the master's PTI switched at 67.49% of VDD at tt
+  and 68.63% at ss, against 68.11% and 69.19% for STI's schematic, 2.49% of VDD above the 65% band
+  edge at tt. The footers now in series with the NTI fingers were not in that sweep. `sti_dc` holds
+  STI's decoder only, so no DC row holds TDFFRS's switching points. `tdffrs_truth` captures D at every
+  band edge at both corners and finds no error.
 - Liberty, arcs, setup, hold, recovery and removal wait for the characteriser.

@@ -75,48 +75,50 @@ of the midpoint between its two levels, and prints them as `clk_to_q_A_B_ps`. Q'
 outside the deck's failure count, so that a Q that never arrives gives errors and not a void run. A
 missing crossing in a run without errors fails it.
 
-## Results on the schematic
+## Results
 
-TDFFRS is not in `[library] cells` yet, so we ran `signoff sim signoff/optern.toml tdffrs_truth
---corner tt --schematic` and `--corner ss` in a copy of the work tree with "tdffrs" added to the
-copy's cells. The layout is not drawn, so nothing here is on an extracted netlist.
+TDFFRS's extracted netlist of commit 843ea25, with `signoff sim signoff/optern.toml tdffrs_truth
+--corner tt,ss`. Its layout has not changed since.
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
 |---|---|---|---|
-| errors (178 steps) | 3 | 0 | 0 |
-| highest Q meant as 0, % of VDD | 0.0060 | 0.0043 | 5 |
-| largest distance of Q from VMID, % of VDD | 49.9995 | 0.0584 | 5 |
-| lowest Q meant as 2, % of VDD | 99.9957 | 99.9917 | 95 |
-| largest distance of a storage node from its level in the hold steps, mV | 0.55 | 1.66 | none |
-| wall time of `signoff sim`, s | 85 | 80 | none |
+| errors (178 steps) | 0 | 0 | 0 |
+| highest Q meant as 0, % of VDD | 0.0010 | 0.0024 | 5 |
+| largest distance of Q from VMID, % of VDD | 0.020 | 0.061 | 5 |
+| lowest Q meant as 2, % of VDD | 99.996 | 99.992 | 95 |
 
 | Q | clock to Q at tt, ps | clock to Q at ss, ps |
 |---|---|---|
-| 0 to 1 | 905.4 | 2041.8 |
-| 0 to 2 | 1304.9 | 2102.6 |
-| 1 to 0 | 1823.5 | 3145.9 |
-| 1 to 2 | 1225.0 | 1940.0 |
-| 2 to 0 | 2410.0 | 4059.0 |
-| 2 to 1 | 2931.9 | 4559.4 |
+| 0 to 1 | 1926.5 | 4232.3 |
+| 0 to 2 | 2972.8 | 4988.4 |
+| 1 to 0 | 3436.8 | 6131.1 |
+| 1 to 2 | 2770 | 4434 |
+| 2 to 0 | 3935 | 7012 |
+| 2 to 1 | 10548 | 17602 |
 
 The captures of 0 from 0, 1 from 1 and 2 from 2 leave Q where it was and have no crossing to time.
+Q's slowest capture, 2 to 1, waits on the slave's long input gate, which passes VMID with little gate
+drive, and on the weak devices of the slave's decoder.
 
-### Capture at 65% of VDD at tt
+### Capture at 65% of VDD
 
-At tt the capture of D at 65% of VDD with Q at 2 gives Q = 2 where the definition and the model give 1,
-and the two samples after it follow. We wrote the waveforms of the same walk, with 50 ns steps, in a
-scratch run and swept D at DC to see why. With the master open, master_store sits at D, 1.170 V, below
-the master's PTI switching point of 1.215 V (67.5% of VDD), and master_out settles at 0.930 V. At the
-rising edge the slave's pass gate joins master_out to slave_store, still at 1.8 V, while the master's
-feedback gate joins master_out to master_store. The slave's charge lifts all three to about 1.24 V
-within 1 ns. master_store is then past the switching point, and the master latches 2. At ss the
-switching point is 68.6% of VDD and the capture holds. This is a fault of the schematic,
-`cells/tdffrs.cdl`, which the bench leaves for the cell's design.
+On the first schematic, with short gates throughout, the capture of D at 65% of VDD with Q at 2 gave
+Q = 2 at tt where the definition and the model give 1, and the two samples after it followed. We wrote
+the waveforms of the same walk, with 50 ns steps, in a scratch run and swept D at DC to see why. With
+the master open, master_store sits at D, 1.170 V, below the master's PTI switching point of 1.215 V
+(67.5% of VDD), and master_out settles at 0.930 V. At the rising edge the slave's pass gate joins
+master_out to slave_store, still at 1.8 V, while the master's feedback gate joins master_out to
+master_store. The slave's charge lifted all three to about 1.24 V within 1 ns, past the switching
+point, and the master latched 2. At ss the switching point is 68.6% of VDD and the capture held.
+
+The schematic now has the master's feedback gate and the slave's input gate 0.75 um long. In scratch
+runs of the schematic at tt, gates 0.35 um long still gave the three errors, and gates 0.5 and 0.75 um
+long gave none.
 
 ### Master feedback cut
 
-We deleted the two `XMhold_*_master` lines from the copy's `cells/tdffrs.cdl` and ran the same two
-commands. The run counts 40 errors at tt and 55 at ss.
+On the first schematic, we deleted the two `XMhold_*_master` lines from a copy's `cells/tdffrs.cdl`
+and ran the bench on it at tt and ss. The run counts 40 errors at tt and 55 at ss.
 
 - In the master's hold steps, every master_store sample of levels 0 and 1 but the last, and the last
   three of level 2, leave the output band, and Q leaves its band at five samples of each of levels 0
@@ -134,8 +136,8 @@ commands. The run counts 40 errors at tt and 55 at ss.
 
 At level 2 the push into the node stops 0.35 to 0.41 V above VDD, where the pass gate's junction to the
 nwell conducts, and the push out then starts from there. The estimate takes C as the gate capacitance
-of the four decoder devices on master_store, cgg of each BSIM4 device at each voltage in a DC sweep of
-the schematic with the master open, and finds how far 10 nA for 2 us, 20 fC, carries the node. That C is
+of the first schematic's four decoder devices on master_store, cgg of each BSIM4 device at each
+voltage in a DC sweep of the schematic with the master open, and finds how far 10 nA for 2 us, 20 fC, carries the node. That C is
 12.6, 16.7 and 18.3 fF at tt with the node at 0, VMID and VDD. The node moves 80 to 85% of the
 estimate. The estimate leaves out the pass gate's diffusion and the charge that the decoder's outputs
 draw through their gate overlap as they swing against the node. Taking C as W·L·Cox of the four
@@ -143,6 +145,6 @@ gates, 25.8 fF, would give 0.78 V, but a device that is off shows less than its 
 
 ## Open
 
-- TDFFRS is not in `[library] cells`, so the rows `tdffrs_*` fail in `signoff run` and stay pending.
-- The step length and the 200 ps time step are to be checked again on the extracted netlist.
-- The faults `tdffrs_d_set_swap` and `tdffrs_master_feedback` need the layout.
+- The 60 ns step was set on the schematic, where Q settles within 0.1% of VDD 18.4 ns after its slowest
+  edge at ss. The extracted netlist's slowest capture crosses its midpoint 17.6 ns after the clock at
+  ss, and no settle run on the extracted netlist has timed the step again.
