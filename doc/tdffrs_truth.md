@@ -141,6 +141,44 @@ estimate. The estimate leaves out the pass gate's diffusion and the charge that 
 draw through their gate overlap as they swing against the node. Taking C as W·L·Cox of the four
 gates, 25.8 fF, would give 0.78 V, but a device that is off shows less than its full oxide capacitance.
 
+## Disturbance with the feedback cut, extracted
+
+`tests/test_tdffrs_disturbance.py` checks the hold test's push against a hand calculation on the
+layout. It copies the work tree, applies `tdffrs_master_feedback_cut`, builds the generator there,
+draws and extracts TDFFRS, and runs `tests/cases/disturbance/tdffrs_disturbance.sp` through `signoff
+sim` at tt, as a bench added to the copy's configuration alone. The deck holds one flip-flop at level 0
+and one at level 1 with D at the level, raises CLK at 20 ns and pushes 10 nA into master_store from
+200 ns for 2 us, 20 fC. The movement is master_store's change over the push.
+
+The calculation divides 20 fC by a C that it reads from the copy's extracted netlist.
+
+| part of C | taken from | level 0 (fF) | level 1 (fF) |
+|---|---|---|---|
+| wiring | every Cw capacitor with master_store at one end | 5.83 | 5.83 |
+| gate | W·L of the six devices gated by master_store, times Cox from the models' toxe, 8.32 fF/um2 for the nfets and 8.16 for the pfets | 25.82 | 25.82 |
+| junction | area, sidewall and gate edge of the four diffusions on master_store, with the models' tt junction figures at the stored level's reverse bias | 1.38 | 1.24 |
+| total | | 33.03 | 32.89 |
+
+| stored level | master_store over the push (V) | moved (V) | I·t/C (V) | moved / I·t/C |
+|---|---|---|---|---|
+| 0 | 0.1233 to 0.7877 | 0.6643 | 0.6055 | 1.097 |
+| 1 | 0.9400 to 1.4745 | 0.5344 | 0.6080 | 0.879 |
+
+- The test passes while the ratio lies within a factor of 1.5 either way. A calculation with C doubled
+  gives 2.19 at level 0 and 1.76 at level 1. C halved, or a push of 20 nA, gives 0.55 and 0.44. The
+  test checks that each of these fails, against the same run.
+- The calculation takes the full oxide of every gate, also of those that are off for part of the swing,
+  such as the PTI pull-down at level 0. It leaves out the cut feedback gate, which CLK turns on while the
+  master holds, so its channel and the diffusion that lost its contacts hang on master_store.
+- When the push starts, master_store sits 0.12 V above its level at level 0 and 0.04 V at level 1,
+  where the rising clock kicked the floating node.
+- An extracted copy without the fault, run through the same deck once by hand, moved by 0.01 mV and
+  0.56 mV, about a thousandth of the calculation.
+
+The figures are from `env OMP_NUM_THREADS=1 python -m pytest -q -rP tests/test_tdffrs_disturbance.py`
+on the commit that adds this section. On two cores it took between 30 s and 45 s in five runs, most
+of it building the generator in the copy. We ran tt only.
+
 ## Open
 
 - TDFFRS is not in `[library] cells`, so the rows `tdffrs_*` fail in `signoff run` and stay pending.
