@@ -196,6 +196,20 @@ cell, and the upper one is mirrored about the shared VDD rail (doc/views.md, sec
 - master_store and slave_store are labelled on li1 in the top cell, so that benches reach them on the
   extracted netlist.
 
+## Faults
+
+Two faults of the specification are planted by patches in tests/faults, each in the schematic and in
+the layout code alike, so that LVS of the faulted copy passes and only the function bench can catch
+it. signoff's faults check applies each to a copy, builds the generator there in a fresh CMake tree,
+redraws and extracts TDFFRS alone, and runs tdffrs_truth at tt and ss.
+
+| fault | what it plants | tdffrs_errors at tt | at ss |
+|---|---|---|---|
+| tdffrs_d_set_swap | D and SET_B swapped inside the cell | 131 | 131 |
+| tdffrs_master_feedback_cut | the master's feedback gate loses its contacts on master_out | 37 | 39 |
+
+The figures come from `signoff run signoff/optern.toml --only faults` on commit 60ebcc1.
+
 ## Open
 
 - The header in series with the PTI pull-up lowers the PTI switching point. In a schematic sweep of D
