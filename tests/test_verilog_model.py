@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ternary  # noqa: E402
 
-# Every code of A, the unused 11 and unknown ones included, with the output worked out by hand.
+# Every code of A, the unused 11 and unknown ones included, with the output as literal values.
 STI_CODES = {
     "00": "10",
     "01": "01",
@@ -73,7 +73,7 @@ def bench(name, steps, power=False):
     ])
 
 
-# STI BY HAND
+# STI AGAINST LITERAL VALUES
 
 def test_sti_every_code(tmp_path):
     shown = simulate(tmp_path, bench("sti", [(code,) for code in STI_CODES]))

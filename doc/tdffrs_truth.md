@@ -174,8 +174,8 @@ The calculation divides 20 fC by a C that it reads from the copy's extracted net
   master holds, so its channel and the diffusion that lost its contacts hang on master_store.
 - When the push starts, master_store sits 0.12 V above its level at level 0 and 0.04 V at level 1,
   where the rising clock kicked the floating node.
-- An extracted copy without the fault, run through the same deck once by hand, moved by 0.01 mV and
-  0.56 mV, about a thousandth of the calculation.
+- An extracted copy without the fault, run once through the same deck outside the test, moved by
+  0.01 mV and 0.56 mV, about a thousandth of the calculation.
 
 The figures are from `env OMP_NUM_THREADS=1 python -m pytest -q -rP tests/test_tdffrs_disturbance.py`
 on the commit that adds this section. On two cores it took between 30 s and 45 s in five runs, most
