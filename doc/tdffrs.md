@@ -210,12 +210,23 @@ redraws and extracts TDFFRS alone, and runs tdffrs_truth at tt and ss.
 
 The figures come from `signoff run signoff/optern.toml --only faults` on commit 60ebcc1.
 
+## Switching points
+
+The header of the PTI pull-up and the footers of the NTI fingers move the decoder's switching points
+from STI's. `tdffrs_switch` sweeps D up and down with CLK low, where the master's storage node
+follows D through its open input gate, and reads where the master's nti and pti cross VDD/2. The
+figures come from `signoff sim signoff/optern.toml tdffrs_switch --corner tt,ss` on the extracted
+netlist of commit 2c888b5, and STI's from the note Energy study of the decoders, section STI and
+TMIN before and after.
+
+| switching point, % of VDD | tt | ss | band | STI, tt | STI, ss |
+|---|---|---|---|---|---|
+| NTI | 28.62 | 29.38 | 15 to 35 | 28.60 | 29.36 |
+| PTI | 66.75 | 67.95 | 65 to 85 | 68.11 | 69.19 |
+
+The sweeps up and down give the same points. The PTI point sits 1.75% of VDD above the 65% band edge at
+tt, where STI's sits 3.1% above it.
+
 ## Open
 
-- The header in series with the PTI pull-up lowers the PTI switching point. In a schematic sweep of D
-  upwards on the first schematic, which is not kept, the master's PTI switched at 67.49% of VDD at tt
-  and 68.63% at ss, against 68.11% and 69.19% for STI's schematic, 2.49% of VDD above the 65% band
-  edge at tt. The footers now in series with the NTI fingers were not in that sweep. `sti_dc` holds
-  STI's decoder only, so no DC row holds TDFFRS's switching points. `tdffrs_truth` captures D at every
-  band edge at both corners and finds no error.
 - Liberty, arcs, setup, hold, recovery and removal wait for the characteriser.
