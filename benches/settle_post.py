@@ -62,6 +62,24 @@ def input_edge(times, values, before, after, start, stop):
     return crossed
 
 
+def step_samples(times, percent, start, stop):
+    """The scale and each vector of percent from the sample before start to the sample after stop."""
+    first, last = max(bisect.bisect_left(times, start) - 1, 0), bisect.bisect_right(times, stop) + 1
+    return times[first:last], {pin: values[first:last] for pin, values in percent.items()}
+
+
+def step_edge(number, times, percent, pins, before, after, start, stop, generator):
+    """Earliest edge of the inputs that change in a step, or its start if none does, once every input is checked
+    to end the step at the level that the vectors give."""
+    for pin, level in zip(pins, after):
+        reached = waveform.window(times, percent[pin], start, stop)[1][-1]
+        if abs(reached - level) > truth_post.INPUT_MATCH_PCT:
+            raise BenchError(f"step {number}: {pin} ends at {reached:.2f}% of VDD where the vectors put "
+                             f"{level:g}%; the deck is not the one that {generator} writes")
+    return min((input_edge(times, percent[pin], old, new, start, stop)
+                for pin, old, new in zip(pins, before, after) if old != new), default=start)
+
+
 def slowest(settles):
     """The settle that takes longest, the earliest step of equal ones."""
     if not settles:
@@ -74,16 +92,21 @@ def slowest(settles):
 
 # READING THE RUN
 
-def read_run(folder, name):
-    """{vector: [values]} of the deck's output file, its scale checked to run to the end of the last step."""
-    path = Path(folder) / make_settle_deck.output_file(name)
+def read_waveform(path, names, stop_s):
+    """{vector: [values]} of a wrdata file, its scale checked to run from 0 to stop_s."""
     try:
-        data = energy_bench.read_table(path, make_settle_deck.vectors_written(name))
-        stop = make_settle_deck.stop_ns(make_truth_deck.vectors(name)) * 1e-9
-        energy_bench.check_scale(path.name, data["scale"], 0.0, stop, make_truth_deck.RAMP_PS * 1e-12)
+        data = energy_bench.read_table(path, names)
+        energy_bench.check_scale(Path(path).name, data["scale"], 0.0, stop_s, make_truth_deck.RAMP_PS * 1e-12)
     except energy_bench.BenchError as error:
         raise BenchError(str(error)) from None
     return data
+
+
+def read_run(folder, name):
+    """{vector: [values]} of the deck's output file, its scale checked to run to the end of the last step."""
+    path = Path(folder) / make_settle_deck.output_file(name)
+    stop = make_settle_deck.stop_ns(make_truth_deck.vectors(name)) * 1e-9
+    return read_waveform(path, make_settle_deck.vectors_written(name), stop)
 
 
 def supply(data, environ):
@@ -109,18 +132,8 @@ def settles(name, data, vdd):
     for number in range(2, len(steps) + 1):
         before, after = steps[number - 2], steps[number - 1]
         start, stop = (number - 1) * length, number * length
-        first, last = max(bisect.bisect_left(times, start) - 1, 0), bisect.bisect_right(times, stop) + 1
-        t = times[first:last]
-        v = {pin: values[first:last] for pin, values in percent.items()}
-
-        # Inputs as the vectors give them
-        for pin, level in zip(cell.inputs, after):
-            reached = waveform.window(t, v[pin], start, stop)[1][-1]
-            if abs(reached - level) > truth_post.INPUT_MATCH_PCT:
-                raise BenchError(f"step {number}: {pin} ends at {reached:.2f}% of VDD where the vectors put "
-                                 f"{level:g}%; the deck is not the one that benches/make_settle_deck.py writes")
-        edge = min(input_edge(t, v[pin], old, new, start, stop)
-                   for pin, old, new in zip(cell.inputs, before, after) if old != new)
+        t, v = step_samples(times, percent, start, stop)
+        edge = step_edge(number, t, v, cell.inputs, before, after, start, stop, "benches/make_settle_deck.py")
 
         # Outputs
         for pin in cell.outputs:

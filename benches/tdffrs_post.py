@@ -5,8 +5,10 @@ from pathlib import Path
 
 import make_tdffrs_deck
 import make_truth_deck
+import settle_post
 import ternary
 import truth_post
+import waveform
 from truth_post import BenchError
 
 NAME = make_tdffrs_deck.NAME
@@ -122,6 +124,55 @@ def delays(steps, values, errors):
     return found, missing
 
 
+# SETTLING
+
+def inputs_of(step):
+    return tuple(getattr(step, pin.lower()) for pin in INPUTS)
+
+
+def settles(steps, data, vdd):
+    """[Settle] of Q at every step after the first, which starts from the operating point, timed from the edge of
+    the input that changes in the step, or from the step's start where none does."""
+    starts = [1e-9 * start for start in make_tdffrs_deck.starts_ns(steps)]
+    percent = {pin: [ternary.percent_of(value, vdd) for value in data[f"v({pin.lower()})"]] for pin in
+               make_tdffrs_deck.PINS}
+    found = []
+    for number in range(2, len(steps) + 1):
+        step = steps[number - 1]
+
+        # The hold steps of the disturbance test are left out. Q is meant to sit still through them while 10 nA is
+        # pushed into a storage node, and the samples hold it and the node to their bands instead.
+        if step.probe:
+            continue
+
+        start = starts[number - 1]
+        stop = start + 1e-9 * step.length_ns
+        before, after = inputs_of(steps[number - 2]), inputs_of(step)
+        t, v = settle_post.step_samples(data["scale"], percent, start, stop)
+        edge = settle_post.step_edge(number, t, v, INPUTS, before, after, start, stop, "benches/make_tdffrs_deck.py")
+        settled = settle_post.settle_time(t, v["Q"], start, stop, settle_post.SETTLE_BAND_PCT)
+        found.append(settle_post.Settle(number, "Q", before, after, max(settled - edge, 0.0)))
+    return found
+
+
+def slowest(found, errors):
+    """The slowest settle, or None where Q never leaves its band in a run that already counts errors."""
+    if errors and found and all(settle.time_s <= 0 for settle in found):
+        return None
+    try:
+        return settle_post.slowest(found)
+    except settle_post.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
+def described(settle, levels):
+    moved = [f"{pin} from {old:g}% to {new:g}%" for pin, old, new in zip(INPUTS, settle.before, settle.after)
+             if old != new]
+    d = "" if settle.before[0] != settle.after[0] else f" with D at {settle.after[0]:g}%"
+    return (f"step {settle.step}, {' and '.join(moved) or 'no input moving'}{d} of VDD, Q from level "
+            f"{levels[settle.step - 2]} to {levels[settle.step - 1]}")
+
+
 def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     argparse.ArgumentParser(description="Judges one run of TDFFRS's truth bench.").parse_args(argv)
@@ -137,7 +188,10 @@ def main(argv=None, environ=None):
         model = run_model(steps, folder)
         figures, missing = judge(steps, values, vdd, model)
         timing, uncrossed = delays(steps, values, figures["errors"])
-    except (BenchError, ValueError) as error:
+        data = settle_post.read_waveform(folder / make_tdffrs_deck.waveform_file(), make_tdffrs_deck.vectors_written(),
+                                         1e-9 * make_tdffrs_deck.stop_ns(steps))
+        worst = slowest(settles(steps, data, settle_post.supply(data, environ)), figures["errors"])
+    except (BenchError, settle_post.BenchError, waveform.WaveformError, ValueError) as error:
         print(f"tdffrs_post: {error}", file=sys.stderr)
         return 1
 
@@ -146,6 +200,16 @@ def main(argv=None, environ=None):
         print(f"{key} = {value}" if key == "errors" else f"{key} = {value:.6f}")
     for (before, after), picoseconds in timing.items():
         print(f"clk_to_q_{before}_{after}_ps = {picoseconds:.1f}")
+    if worst is not None:
+        settle_ns = 1e9 * worst.time_s
+        print(f"settle_max_ns = {settle_ns:.6f}")
+        print(f"settle_max_step = {worst.step}")
+        print(f"truth_step_ns = {make_tdffrs_deck.STEP_NS:g}")
+        print(f"step_margin = {make_tdffrs_deck.STEP_NS / settle_ns:.6f}")
+        print(f"tdffrs_post: slowest settle at {described(worst, make_tdffrs_deck.expected(steps))}")
+    else:
+        print("tdffrs_post: Q never leaves its band, so no settle is timed and the step has no margin",
+              file=sys.stderr)
     for before, after in uncrossed:
         print(f"tdffrs_post: Q never crossed between levels {before} and {after}, so that delay is not given",
               file=sys.stderr)

@@ -167,6 +167,13 @@ def test_deck_samples_every_step():
     assert re.findall(r"(?m)^xload\d q \w+ vdd vss vmid vdd vss (\w+)$", deck) == ["sti", "sti"]
 
 
+def test_deck_writes_the_waveform_of_its_whole_run():
+    lines = make_tdffrs_deck.deck().splitlines()
+    tran = lines.index(f"tran 10p {make_tdffrs_deck.stop_ns(STEPS):.10g}n 0 {make_tdffrs_deck.MAX_STEP_PS}p")
+    assert lines[tran + 1] == "wrdata tdffrs_truth_waveform.txt v(vdd) v(d) v(clk) v(set_b) v(reset_b) v(q)"
+    assert {"set wr_singlescale", "set wr_vecnames"} <= set(lines[:tran])
+
+
 def test_current_sources_follow_the_pushes():
     deck = make_tdffrs_deck.deck()
     starts = make_tdffrs_deck.starts_ns(STEPS)

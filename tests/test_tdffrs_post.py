@@ -1,3 +1,5 @@
+import bisect
+import functools
 import os
 import re
 import subprocess
@@ -13,13 +15,29 @@ POST = ROOT / "benches" / "tdffrs_post.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import make_tdffrs_deck  # noqa: E402
+import make_truth_deck  # noqa: E402
 import tdffrs_post  # noqa: E402
+import ternary  # noqa: E402
 import truth_post  # noqa: E402
 
-# The clean case is the sample file of `signoff sim signoff/optern.toml tdffrs_truth --corner ss --schematic`.
+# The clean case is the sample file of `signoff sim signoff/optern.toml tdffrs_truth --corner ss --schematic`, run
+# on the first schematic with steps of 60 ns. The post reads no time from the samples but the clock edges and Q's
+# crossings, so the case still serves the deck's later steps.
 VDD = 1.6
 STEPS = make_tdffrs_deck.vectors()
 LEVELS = make_tdffrs_deck.expected(STEPS)
+
+# The waveform is drawn here from the vectors. Each input ramps over the deck's ramp at the start of each step that
+# changes it. Where Q moves, it leaves the ramp's end for a point 1% of VDD short of its new level, reached 2 ns after
+# the input edge, and gets there 0.1 ns later, so it enters the 0.1% band 0.09 ns after that point. In the clean
+# waveform Q takes 12 ns to that point at step 50, the capture of D at 65% of VDD with Q at 2, and 10 ns at step 17,
+# the capture of D at 50% with Q at 2. The swapped waveform gives each step the other's time.
+RAMP_NS = make_truth_deck.RAMP_PS / 1000
+STARTS_NS = make_tdffrs_deck.starts_ns(STEPS)
+STEP_NS = make_tdffrs_deck.STEP_NS
+SETTLE_NS = 2.0
+CLEAN = ((50, 12.0), (17, 10.0))
+SWAPPED = ((50, 10.0), (17, 12.0))
 
 
 # HELPERS
@@ -50,12 +68,75 @@ def run_post(folder, vdd=str(VDD), path=None):
         environ["PATH"] = str(path)
     done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environ, capture_output=True, text=True)
     figures = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    return done.returncode, figures, done.stderr
+    return done.returncode, figures, done.stdout + done.stderr
 
 
-def post_on(tmp_path, text, **options):
+def post_on(tmp_path, text, wave=None, **options):
     (tmp_path / "tdffrs_truth.samples").write_text(text)
+    (tmp_path / make_tdffrs_deck.waveform_file()).write_text(waveform_text() if wave is None else wave)
     return run_post(tmp_path, **options)
+
+
+# WAVEFORM
+
+def interpolated(points, time):
+    times = [t for t, _ in points]
+    k = bisect.bisect_right(times, time)
+    if k == 0 or k == len(points):
+        return points[min(k, len(points) - 1)][1]
+    (t0, v0), (t1, v1) = points[k - 1], points[k]
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
+def q_breakpoints(slow):
+    """(ns, % of VDD) of Q, settling as the clean waveform has it but at the steps in slow."""
+    levels = [ternary.NOMINAL_PCT[trit] for trit in LEVELS]
+    points = [(0.0, levels[0])]
+    for number in range(2, len(STEPS) + 1):
+        old, new = levels[number - 2], levels[number - 1]
+        if old != new:
+            start = STARTS_NS[number - 1]
+            reached = start + RAMP_NS / 2 + dict(slow).get(number, SETTLE_NS)
+            short = new + (1.0 if old > new else -1.0)
+            points += [(start + RAMP_NS, old), (reached, short), (reached + 0.1, new)]
+    return points
+
+
+def input_breakpoints(pin):
+    levels = [getattr(step, pin.lower()) for step in STEPS]
+    points = [(0.0, levels[0])]
+    for number in range(2, len(STEPS) + 1):
+        if levels[number - 1] != levels[number - 2]:
+            start = STARTS_NS[number - 1]
+            points += [(start, levels[number - 2]), (start + RAMP_NS, levels[number - 1])]
+    return points
+
+
+@functools.lru_cache(maxsize=None)
+def waveform_text(slow=CLEAN, extra=(), vdd=VDD):
+    """The deck's waveform file, extra holding (vector, ns, % of VDD) points added to its vectors."""
+    points = {"v(vdd)": [(0.0, 100.0)], "v(q)": q_breakpoints(slow)}
+    for pin in make_tdffrs_deck.PINS[:-1]:
+        points[f"v({pin.lower()})"] = input_breakpoints(pin)
+    for vector, time, percent in extra:
+        points[vector] = sorted(points[vector] + [(time, percent)])
+    stop = make_tdffrs_deck.stop_ns(STEPS)
+    times = sorted({time for column in points.values() for time, _ in column} | {stop})
+    columns = make_tdffrs_deck.vectors_written()
+    lines = [" ".join(["time"] + columns)]
+    for time in times:
+        row = [time * 1e-9] + [vdd * interpolated(points[vector], time) / 100 for vector in columns]
+        lines.append(" " + " ".join(f"{number: .12e}" for number in row))
+    return "\n".join(lines) + "\n"
+
+
+def excursion(time, level, offset):
+    """Points that take Q offset % of VDD off level at time, flat 0.1 ns either side."""
+    return (("v(q)", time - 0.1, level), ("v(q)", time, level + offset), ("v(q)", time + 0.1, level))
+
+
+def edge_ns(number):
+    return STARTS_NS[number - 1] + RAMP_NS / 2
 
 
 def percent(volts):
@@ -242,6 +323,7 @@ def test_icarus_missing_fails(tmp_path):
 
 def run_in_process(tmp_path, monkeypatch, capsys, model):
     (tmp_path / "tdffrs_truth.samples").write_text(clean_text())
+    (tmp_path / make_tdffrs_deck.waveform_file()).write_text(waveform_text())
     (tmp_path / "model.v").write_text(model)
     monkeypatch.setattr(truth_post, "VERILOG", tmp_path / "model.v")
     code = tdffrs_post.main([], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)})
@@ -288,3 +370,114 @@ def test_level_never_reached_counts_as_errors(tmp_path):
     assert code == 0
     assert figures["errors"] > 0
     assert "no settled Q reads as level 1" in message
+
+
+# SETTLING
+
+def with_q_at(text, volts):
+    """The waveform with Q held at volts throughout."""
+    header, *rows = text.splitlines()
+    held = [" " + " ".join(row.split()[:-1] + [f"{volts: .12e}"]) for row in rows]
+    return "\n".join([header] + held) + "\n"
+
+
+def test_clean_settle(tmp_path):
+    code, figures, output = post_on(tmp_path, clean_text())
+    assert code == 0, output
+    assert figures["settle_max_ns"] == pytest.approx(12.09, abs=1e-6)
+    assert figures["settle_max_step"] == 50
+    assert figures["truth_step_ns"] == STEP_NS
+    assert figures["step_margin"] == pytest.approx(STEP_NS / 12.09, abs=1e-6)
+    assert "slowest settle at step 50, CLK from 0% to 100% with D at 65% of VDD, Q from level 2 to 1" in output
+
+
+@pytest.mark.parametrize("slow, step", [(CLEAN, 50), (SWAPPED, 17)])
+def test_slowest_settle_in_either_order(tmp_path, slow, step):
+    code, figures, output = post_on(tmp_path, clean_text(), waveform_text(slow))
+    assert code == 0, output
+    assert figures["settle_max_ns"] == pytest.approx(12.09, abs=1e-6)
+    assert figures["settle_max_step"] == step
+
+
+@pytest.mark.parametrize("offset, settle_ns", [(0.1001, 20.0), (0.0999, 12.09)])
+def test_settle_band_edge(tmp_path, offset, settle_ns):
+    # Q ends step 50 at 50% of VDD; a sample 20 ns after the clock edge just outside its 0.1% band settles there
+    wave = waveform_text(extra=excursion(edge_ns(50) + 20, 50.0, offset))
+    code, figures, output = post_on(tmp_path, clean_text(), wave)
+    assert code == 0, output
+    assert figures["settle_max_ns"] == pytest.approx(settle_ns, abs=1e-3)
+
+
+@pytest.mark.parametrize("reached_ns, above", [(STEP_NS / 2 - 0.1, True), (STEP_NS / 2, False)])
+def test_margin_about_twice_the_settle(tmp_path, reached_ns, above):
+    # Q enters its band 0.09 ns after the point it reaches, so the first settles 0.01 ns short of half the step
+    # and the second 0.09 ns past it.
+    code, figures, output = post_on(tmp_path, clean_text(), waveform_text(((50, reached_ns), (17, 10.0))))
+    assert code == 0, output
+    assert figures["step_margin"] == pytest.approx(STEP_NS / (reached_ns + 0.09), abs=1e-6)
+    assert (figures["step_margin"] > 2) == above
+
+
+def last_master_hold():
+    return max(number for number, step in enumerate(STEPS, start=1) if step.probe == "master_store")
+
+
+@pytest.mark.parametrize("number, settle_ns, step", [(last_master_hold(), 12.09, 50),
+                                                    (last_master_hold() + 1, 29.99, last_master_hold() + 1)])
+def test_hold_steps_are_not_timed(tmp_path, number, settle_ns, step):
+    # An excursion of 1% of VDD 30 ns into the last hold step of the master, and into the falling edge after it
+    level = ternary.NOMINAL_PCT[LEVELS[number - 1]]
+    wave = waveform_text(extra=excursion(STARTS_NS[number - 1] + 30, level, 1.0))
+    code, figures, output = post_on(tmp_path, clean_text(), wave)
+    assert code == 0, output
+    assert figures["settle_max_ns"] == pytest.approx(settle_ns, abs=1e-6)
+    assert figures["settle_max_step"] == step
+
+
+@pytest.mark.parametrize("shift_pct, code", [(1.01, 1), (0.99, 0)])
+def test_waveform_input_off_its_level(tmp_path, shift_pct, code):
+    # D is at 65% of VDD through step 49, which moves only CLK; the limit is 1% of VDD
+    end = STARTS_NS[49]
+    extra = (("v(d)", end - 0.1, 65.0), ("v(d)", end, 65.0 + shift_pct), ("v(d)", end + 0.1, 65.0))
+    done, figures, output = post_on(tmp_path, clean_text(), waveform_text(extra=extra))
+    assert done == code, output
+    if code:
+        assert "step 49: D ends at 66.01% of VDD" in output and not figures
+
+
+@pytest.mark.parametrize("vdd, code", [(1.6011, 1), (1.6009, 0)])
+def test_waveform_vdd_against_the_corner(tmp_path, vdd, code):
+    assert post_on(tmp_path, clean_text(), waveform_text(vdd=vdd))[0] == code
+
+
+def test_missing_waveform_fails(tmp_path):
+    (tmp_path / "tdffrs_truth.samples").write_text(clean_text())
+    code, figures, output = run_post(tmp_path)
+    assert code == 1 and "ngspice wrote no tdffrs_truth_waveform.txt" in output and not figures
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("1.600000000000e+00", "1.6x", 1), "cannot read"),
+    (lambda text: text.replace(" 0.000000000000e+00\n", " nan\n", 1), "not finite"),
+    (lambda text: text.replace("v(q)", "v(qn)"), "has no column v\\(q\\)"),
+    (lambda text: "".join(text.splitlines(keepends=True)[:100]), "runs from 0 to"),
+    (lambda text: "", "is empty"),
+])
+def test_garbled_waveform_fails(tmp_path, change, words):
+    code, figures, output = post_on(tmp_path, clean_text(), change(waveform_text()))
+    assert code == 1 and re.search(words, output) and not figures
+
+
+def test_q_still_beside_errors_gives_no_margin(tmp_path):
+    samples = clean_text()
+    for name in re.findall(r"(?m)^(q_\d+) ", samples):
+        samples = with_value(samples, name, 0.0)
+    code, figures, output = post_on(tmp_path, samples, with_q_at(waveform_text(), 0.0))
+    assert code == 0 and figures["errors"] > 0
+    assert "step_margin" not in figures and "settle_max_ns" not in figures
+    assert "Q never leaves its band, so no settle is timed" in output
+
+
+def test_q_still_without_errors_fails(tmp_path):
+    code, figures, output = post_on(tmp_path, clean_text(), with_q_at(waveform_text(), 0.0))
+    assert code == 1 and "Q stays in its band at every step" in output and not figures

@@ -208,7 +208,8 @@ redraws and extracts TDFFRS alone, and runs tdffrs_truth at tt and ss.
 | tdffrs_d_set_swap | D and SET_B swapped inside the cell | 131 | 131 |
 | tdffrs_master_feedback_cut | the master's feedback gate loses its contacts on master_out | 37 | 39 |
 
-The figures come from `signoff run signoff/optern.toml --only faults` on commit 60ebcc1.
+The figures come from `signoff run signoff/optern.toml --only faults` on commit 60ebcc1. The same
+command gave the same counts with tdffrs_truth's 80 ns steps, on the commit that lengthens them.
 
 ## Open
 

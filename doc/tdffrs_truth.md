@@ -47,13 +47,16 @@ reset are released only in steps where CLK stays put.
 | both low | 13 | SET_B and RESET_B low together in each clock phase, a rising edge while both are low, and each released first once |
 | hold | 58 | each level held by the master (CLK high) and then by the slave (CLK low), with 10 nA pushed into the holding latch's node |
 
-Steps last 60 ns, and the hold steps 500 ns. For each latch and level, 10 nA flows into the node for
+Steps last 80 ns, and the hold steps 500 ns. For each latch and level, 10 nA flows into the node for
 2 us and then out of it for 2 us, while D moves to another level every 500 ns. The slave is open while
 the master holds, so Q shows the master's level throughout, and the falling edge after the push hands
-that level to the slave before Q is sampled again. The run lasts 31.8 us.
+that level to the slave before Q is sampled again. The run lasts 34.4 us.
 
-- On the schematic at ss, Q settles within 0.1% of VDD 18.4 ns after its slowest edge, the capture of
-  D at 65% with Q at 2, so 60 ns steps give 3.3 times that.
+- On the extracted netlist at ss, Q settles within 0.1% of VDD 36.9 ns after its slowest edge, the
+  capture of D at 65% with Q at 2, so 80 ns steps give 2.17 times that. The bench times this in every
+  run (see Settling below).
+- The step was first 60 ns, set on the schematic, where the same edge settled in 18.4 ns at ss. On the
+  extracted netlist 60 ns gave only 1.63 times the settle, and 70 ns would give about 1.9, so we went to 80.
 - The deck's largest time step is 200 ps instead of the truth decks' 20 ps. With 20 ps, ngspice stopped
   at 16.3 us on a time step too small. Up to there, every sample of the 200 ps run lay within 0.01% of
   VDD of the 20 ps run.
@@ -75,10 +78,43 @@ of the midpoint between its two levels, and prints them as `clk_to_q_A_B_ps`. Q'
 outside the deck's failure count, so that a Q that never arrives gives errors and not a void run. A
 missing crossing in a run without errors fails it.
 
+### Settling
+
+The deck also writes VDD, the four inputs and Q to `tdffrs_truth_waveform.txt`, and the post times
+how long Q takes to settle in each step, with the functions that time THA's settle bench.
+
+- Each step is timed from the edge of the input that moves in it, at the middle of its ramp. That is
+  CLK for a capture or a clock edge that should leave Q alone, SET_B or RESET_B for a set or a reset,
+  and both where both fall together. Four steps move no input, where D already sat at the level about
+  to be captured or the push into the slave's node has just stopped. They are timed from their start.
+- Q has settled once it enters, for good, the band of 0.1% of VDD about its value at the step's end.
+- The first step starts from the operating point and is not timed.
+- The 48 hold steps of the disturbance test are not timed either. Q is meant to sit still through
+  them while 10 nA is pushed, and the samples already hold Q and the storage node to their bands.
+
+The post prints the slowest settle as `settle_max_ns` and its step as `settle_max_step`, with
+`truth_step_ns` and `step_margin`, the step over the slowest settle. The row
+`tdffrs_truth_step_margin` holds the margin to at least 2 at every corner.
+
+Q's value at the end of a step stands for its final value. A Q that still moves in the second half of
+a step gives a margin below 2 and fails the row, so the row itself guards that. THA's settle bench
+makes the same check apart, against half of its own 100 ns step.
+
+We time the settle in the truth bench's own run rather than in a settle bench of its own, as THA has.
+A second bench would have to walk the same 34.4 us again, 24 us of it hold steps that are not timed,
+and would double the flip-flop's share of CI. Writing the waveform costs one file of about 24 MB in
+each corner's run folder and little run time (see Results).
+
+A missing, short or unreadable waveform fails the run, as does an input that does not end a step at
+its level. A Q that never leaves its band fails the run too, unless errors already count the flip-flop
+as broken. Then the bench keeps its other figures and prints no settle figures, so that
+`tdffrs_errors` fails on a value and `tdffrs_truth_step_margin` has no figure.
+
 ## Results
 
-TDFFRS's extracted netlist of commit 843ea25, with `signoff sim signoff/optern.toml tdffrs_truth
---corner tt,ss`. Its layout has not changed since.
+TDFFRS's extracted netlist, whose layout has not changed since commit 843ea25, with 80 ns steps and
+`signoff sim signoff/optern.toml tdffrs_truth --corner tt,ss --out /tmp/tds_out` on the commit that
+adds the settle figures.
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | bound |
 |---|---|---|---|
@@ -86,11 +122,13 @@ TDFFRS's extracted netlist of commit 843ea25, with `signoff sim signoff/optern.t
 | highest Q meant as 0, % of VDD | 0.0010 | 0.0024 | 5 |
 | largest distance of Q from VMID, % of VDD | 0.020 | 0.061 | 5 |
 | lowest Q meant as 2, % of VDD | 99.996 | 99.992 | 95 |
+| slowest settle to 0.1% of VDD, ns | 21.96 | 36.90 | none |
+| step over the slowest settle | 3.64 | 2.17 | at least 2 |
 
 | Q | clock to Q at tt, ps | clock to Q at ss, ps |
 |---|---|---|
 | 0 to 1 | 1926.5 | 4232.3 |
-| 0 to 2 | 2972.8 | 4988.4 |
+| 0 to 2 | 2973.0 | 4988.0 |
 | 1 to 0 | 3436.8 | 6131.1 |
 | 1 to 2 | 2770 | 4434 |
 | 2 to 0 | 3935 | 7012 |
@@ -98,7 +136,38 @@ TDFFRS's extracted netlist of commit 843ea25, with `signoff sim signoff/optern.t
 
 The captures of 0 from 0, 1 from 1 and 2 from 2 leave Q where it was and have no crossing to time.
 Q's slowest capture, 2 to 1, waits on the slave's long input gate, which passes VMID with little gate
-drive, and on the weak devices of the slave's decoder.
+drive, and on the weak devices of the slave's decoder. The level figures and the other delays are those
+of the 60 ns deck. Its 0 to 2 delay read 2972.8 ps at tt and 4988.4 ps at ss.
+
+### Settling on the extracted netlist
+
+| corner | slowest settle, ns | step | what moves | with 60 ns steps |
+|---|---|---|---|---|
+| tt | 21.96 | 50 | CLK rises with D at 65% of VDD, Q 2 to 1 | 21.96 ns, margin 2.73 |
+| ss | 36.90 | 50 | CLK rises with D at 65% of VDD, Q 2 to 1 | 36.92 ns, margin 1.63 |
+
+- The nominal capture of 1 from 2 comes next at both corners, 35.2 ns at ss at steps 17, 76, 80 and
+  110. In both, Q stays near VDD for 14 to 16 ns after the clock and then needs about 20 ns more to
+  come within 0.1% of VDD of VMID.
+- The captures from 0 to 1 take about 18 ns at ss. Every other step settles faster.
+- The slowest settle barely moves between 60 and 80 ns steps, because Q is within 0.001% of VDD of its
+  final value some 48 ns after the clock.
+- The waveform comes from the deck's largest time step of 200 ps. A scratch run of the same 80 ns deck
+  at ss with 20 ps, stopped at 4.1 us, gave 36.88 ns at step 50 and 35.23 ns at step 17.
+
+Each corner's run folder holds a waveform of 22.6 MB at 60 ns and 24.4 MB at 80 ns. We timed ngspice
+alone on the decks that `signoff sim` wrote, one after another, twice each, with one thread.
+
+| deck | time points at ss | ss, s | tt, s |
+|---|---|---|---|
+| 60 ns, no waveform | 160141 | 103.9, 104.2 | 94.1, 92.5 |
+| 60 ns, waveform | 160141 | 93.2, 107.3 | 112.9, 105.3 |
+| 80 ns, waveform | 173141 | 103.1, 113.1 | 111.2, 102.7 |
+
+The 80 ns steps add 8% to the time points and about as much to the run. The spread between two runs of
+one deck, up to 15%, hides the cost of writing the waveform. `signoff sim` of both corners at once
+took 1 min 57 s on the 60 ns deck without the waveform, 1 min 22 s on the 60 ns deck with it, and
+2 min 3 s and 1 min 39 s on the 80 ns deck.
 
 ### Capture at 65% of VDD
 
@@ -183,6 +252,6 @@ of it building the generator in the copy. We ran tt only.
 
 ## Open
 
-- The 60 ns step was set on the schematic, where Q settles within 0.1% of VDD 18.4 ns after its slowest
-  edge at ss. The extracted netlist's slowest capture crosses its midpoint 17.6 ns after the clock at
-  ss, and no settle run on the extracted netlist has timed the step again.
+- The step holds only 2.17 times the slowest settle at ss, so a change that makes that settle 8.4%
+  longer fails `tdffrs_truth_step_margin`. The next step up is 90 ns.
+- The hold steps are not timed. Q is held there to its input band, not to 0.1% of VDD.
