@@ -56,9 +56,7 @@ def main(argv=None):
         text = deck(args.cell)
     except ValueError as error:
         sys.exit(f"make_settle_deck: {error}")
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    partial.replace(out)
+    make_truth_deck.write_deck(out, text)
 
 
 if __name__ == "__main__":

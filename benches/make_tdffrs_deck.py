@@ -349,16 +349,7 @@ def deck():
             low, high = sorted(timed[number])
             lines.append(f"meas tran {crossing_name(before, after)} when v(q)=$&threshold_{low}_{high} cross=last "
                          f"{window} >> {samples}")
-    lines += [
-        "if failed > 0",
-        f"echo \"{NAME}_truth: $&failed samples failed to measure\"",
-        "quit 1",
-        "end",
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + make_truth_deck.closing(NAME)) + "\n"
 
 
 def main(argv=None):
@@ -370,9 +361,7 @@ def main(argv=None):
         text = deck()
     except ValueError as error:
         sys.exit(f"make_tdffrs_deck: {error}")
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    partial.replace(out)
+    make_truth_deck.write_deck(out, text)
 
 
 if __name__ == "__main__":

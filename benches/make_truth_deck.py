@@ -268,7 +268,12 @@ def deck(name):
         lines += [f"let {sample} = 1e9" for sample in names]
         lines += [f"meas tran {sample} find v({pin.lower()}) at={at} >> {samples}" for pin, sample in zip(pins, names)]
         lines += [f"if {' + '.join(names)} > 1e8", "let failed = failed + 1", "end"]
-    lines += [
+    return "\n".join(lines + closing(name)) + "\n"
+
+
+def closing(name):
+    """The deck's last lines: it quits with 1 where any sample failed to measure."""
+    return [
         "if failed > 0",
         f"echo \"{name}_truth: $&failed samples failed to measure\"",
         "quit 1",
@@ -277,7 +282,13 @@ def deck(name):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def write_deck(out, text):
+    """Writes under a temporary name and renames, so that a deck is never left half written."""
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    partial.replace(out)
 
 
 def main(argv=None):
@@ -290,9 +301,7 @@ def main(argv=None):
         text = deck(args.cell)
     except ValueError as error:
         sys.exit(f"make_truth_deck: {error}")
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    partial.replace(out)
+    write_deck(out, text)
 
 
 if __name__ == "__main__":

@@ -49,7 +49,7 @@ First review
      - Storage nodes are labelled in the top cell, and the bench pushes 10 nA each way into each node
        during each hold.
      - ``tdffrs_truth``, which on the schematic with the master's feedback gates deleted counts 40 errors
-       at tt and 55 at ss (doc/tdffrs_truth.md), and signoff's ``[[fault]]`` tdffrs_master_feedback_cut,
+       at tt and 55 at ss (note TDFFRS's truth bench), and signoff's ``[[fault]]`` tdffrs_master_feedback_cut,
        planted in schematic and layout alike, which must fail spec row tdffrs_errors
    * - 5
      - A copied CMake build folder keeps absolute paths, so a fault's rebuild compiles the unpatched code.

@@ -611,6 +611,16 @@ void finish_cell(Cell& cell, int sites, std::vector<layout::Strip>& strips, cons
     cell.pins.insert(cell.pins.begin() + static_cast<std::ptrdiff_t>(signal_pins), pins.begin(), pins.end());
 }
 
+void order_pins(Cell& cell, const io::Subcircuit& schematic) {
+    std::vector<layout::Pin> ordered;
+    for (const auto& port : schematic.ports) {
+        const layout::Pin* pin = cell.pin(port);
+        if (!pin) throw std::logic_error(schematic.name + ": no pin " + port);
+        ordered.push_back(*pin);
+    }
+    cell.pins = ordered;
+}
+
 // CROSSINGS
 std::vector<row::Crossing> place_crossings(const Cell& lower, const std::vector<layout::Strip>& lower_strips,
                                            const Cell& upper, const std::vector<layout::Strip>& upper_strips,

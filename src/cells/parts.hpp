@@ -136,6 +136,9 @@ void finish_cell(layout::Cell& cell, int sites, std::vector<layout::Strip>& stri
                  const std::vector<layout::Pin>& outputs, const std::vector<layout::row::Crossing>& crossings = {},
                  const PolyNets& poly = {}, const std::vector<std::pair<std::string, geom::Rect>>& columns = {});
 
+// The cell's pins in the schematic's port order; a port without a pin is an error
+void order_pins(layout::Cell& cell, const io::Subcircuit& schematic);
+
 // TWO-ROW CELLS
 
 // Places one crossing for each net, in the order of the mean x of the net's terminals and gates in both halves,

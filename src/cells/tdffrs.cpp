@@ -169,15 +169,8 @@ layout::Cell tdffrs(const io::Subcircuit& schematic) {
     lower.labels.push_back({tech::Layer::li1, strap_of(lower_strips, "master_store"), "master_store"});
     upper.labels.push_back({tech::Layer::li1, strap_of(upper_strips, "slave_store"), "slave_store"});
 
-    // PINS in the schematic's order
     layout::Cell cell = layout::row::stack_halves(lower, upper);
-    std::vector<layout::Pin> ordered;
-    for (const auto& port : schematic.ports) {
-        const layout::Pin* pin = cell.pin(port);
-        if (!pin) throw std::logic_error(schematic.name + ": no pin " + port);
-        ordered.push_back(*pin);
-    }
-    cell.pins = ordered;
+    order_pins(cell, schematic);
     return cell;
 }
 

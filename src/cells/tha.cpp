@@ -174,15 +174,8 @@ layout::Cell tha(const io::Subcircuit& schematic) {
                 {output_pin(upper_strips, "S"), output_pin(upper_strips, "C")}, crossings);
     finish_cell(lower_cell, sites, lower_strips, {}, {}, {"B"}, {}, crossings);
 
-    // PINS in the schematic's order
     layout::Cell cell = layout::row::stack_halves(lower_cell, upper_cell);
-    std::vector<layout::Pin> ordered;
-    for (const auto& port : schematic.ports) {
-        const layout::Pin* pin = cell.pin(port);
-        if (!pin) throw std::logic_error(schematic.name + ": no pin " + port);
-        ordered.push_back(*pin);
-    }
-    cell.pins = ordered;
+    order_pins(cell, schematic);
     return cell;
 }
 

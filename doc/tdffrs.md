@@ -121,8 +121,8 @@ devices to each latch for them, and shares a RESET_B inverter and the set gate.
 | two cross-coupled STIs (Appendix A.3) | 2 | 32 |
 
 The static currents come from `python3 benches/latch_compare.py`, which runs `benches/latch_compare.sp`
-with both latches at every stored level, one ngspice run on one thread at each corner, on the commit
-that adds this note. It holds each storage node at its level for the operating point and lets it go
+with both latches at every stored level, one ngspice run on one thread at each corner, on commit
+4d79a16. It holds each storage node at its level for the operating point and lets it go
 for 1 us, and it refuses the run unless every Q lies in the output band of its level.
 
 | Q | latch | from VDD, tt (uA) | from VDD, ss (uA) | out of VMID, tt (uA) | out of VMID, ss (uA) |
@@ -167,9 +167,11 @@ so a level that does not hold voids the run.
 
 ## Layout
 
-TDFFRS is 49 sites (22.54 um) wide and two rows tall on the kit's unithddbl site, 122.62 um2. The master
-latch takes the lower row and the slave the upper one. Each row is planned and routed as a single-row
-cell, and the upper one is mirrored about the shared VDD rail (doc/views.md, section Two-row cells).
+TDFFRS is 49 sites (22.54 um) wide and two rows tall on the kit's unithddbl site, 122.62 um2 by the area
+figure of `signoff run signoff/optern.toml` in the `make check` of a fresh clone of commit 2c888b5. The
+master latch takes the lower row and the slave the upper one. Each row is planned and routed as a
+single-row cell, and the upper one is mirrored about the shared VDD rail (note Views, section Two-row
+cells).
 
 | row | from the left |
 |---|---|

@@ -54,10 +54,10 @@ VSS or of VMID. A C in the band of 2 is an error, and `tha_truth` counts it as o
 
 ## Layout
 
-THA is 58 sites (26.68 um) wide and two rows tall on the kit's unithddbl site, 145.14 um2. The upper
-row holds A's decoder and A's side of every network, the lower row B's. Each row is planned and routed as
-a single-row cell, and the upper one is mirrored about the shared VDD rail (doc/views.md, section
-Two-row cells).
+THA is 58 sites (26.68 um) wide and two rows tall on the kit's unithddbl site, 145.14 um2 by the area
+figure of the same run as the results below. The upper row holds A's decoder and A's side of every
+network, the lower row B's. Each row is planned and routed as a single-row cell, and the upper one is
+mirrored about the shared VDD rail (note Views, section Two-row cells).
 
 From the left, each row holds its input's decoder as one group of the column planner, then five groups
 of columns in the same order in both rows.
@@ -85,8 +85,8 @@ of columns in the same order in both rows.
 
 ## Results
 
-The drawn checks and the benches come from `signoff run signoff/optern.toml` in the `make check` of the
-commit that adds this note, on the extracted netlist. The settle times come from `signoff sim
+The drawn checks and the benches come from `signoff run signoff/optern.toml` in the `make check` of a
+fresh clone of commit 1ecc582, on the extracted netlist. The settle times come from `signoff sim
 signoff/optern.toml tha_settle --corner tt` and `--corner ss` on the extracted netlist of commit 87d3103,
 whose layout is the one committed here.
 
