@@ -411,7 +411,7 @@ def size_refusals(sizings, folder, models, ngspice):
     return refusals
 
 
-def run_id():
+def run_id(prefix="energy"):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -419,7 +419,7 @@ def run_id():
         commit = head.stdout.strip() + ("-modified" if dirty.stdout.strip() else "")
     except OSError:
         commit = "nogit"
-    return f"energy-{stamp}-{commit or 'nogit'}"
+    return f"{prefix}-{stamp}-{commit or 'nogit'}"
 
 
 def study(out, jobs, names=None, path=SIZINGS):
