@@ -24,7 +24,6 @@ LOADS_FF = (2, 10, 50)
 MAX_STEP_PS = 20
 SEARCH_STEPS = 6
 STOP_NS = 40
-EDGE_NS = 10
 WORKERS = 2
 
 
@@ -90,8 +89,8 @@ class Stimulus:
     outputs: tuple
 
 
-# One slow arc of each cell stands for all of its arcs. SET_B holds TDFFRS at 2 for the operating point and
-# lets go 9 ns before the clock edge, which then captures 1.
+# One slow arc of each cell stands for all of its arcs, its edge a quarter of the way into the transient.
+# SET_B holds TDFFRS at 2 for the operating point and lets go before the clock edge, which then captures 1.
 STIMULI = {
     "sti": Stimulus({}, "A", 0, 100, ("Y",)),
     "tmin": Stimulus({"B": 100}, "A", 0, 100, ("Y",)),
@@ -126,9 +125,10 @@ def deck(name, corner, models, extracted, stop_ns=STOP_NS):
         node = port.lower()
         nodes.append(node)
         if port == stimulus.stepped:
+            edge = f"{stop_ns / 4:g}n"
             start = f"{stimulus.start_pct / 100:g}*vdd"
             end = f"{stimulus.end_pct / 100:g}*vdd"
-            lines.append(f"V{node} {node} 0 pwl(0 {{{start}}} {EDGE_NS}n {{{start}}} '{EDGE_NS}n+slew' {{{end}}})")
+            lines.append(f"V{node} {node} 0 pwl(0 {{{start}}} {edge} {{{start}}} '{edge}+slew' {{{end}}})")
         elif isinstance(stimulus.levels.get(port), str):
             lines.append(f"V{node} {node} 0 {stimulus.levels[port]}")
         elif port in stimulus.levels:

@@ -138,6 +138,13 @@ def test_deck_drives_every_input(tmp_path):
     assert "foreach slew 50p 200p 800p" in text and "foreach cl 2f 10f 50f" in text
 
 
+def test_edge_a_quarter_into_the_transient(tmp_path):
+    (tmp_path / "sti.spice").write_text((ROOT / "build" / "extracted" / "sti.spice").read_text())
+    text = char_cost.deck("sti", check_sizes.CORNERS[0], Path("models.lib"), tmp_path, stop_ns=10)
+    assert "Va a 0 pwl(0 {0*vdd} 2.5n {0*vdd} '2.5n+slew' {1*vdd})" in text
+    assert "tran 20p 10n" in text
+
+
 def test_undriven_port_fails(tmp_path):
     (tmp_path / "sti.spice").write_text("* sti\n.subckt sti A Y EN VDD VSS VMID VPB VNB\n.ends\n")
     with pytest.raises(char_cost.CostError, match="EN"):
