@@ -11,7 +11,7 @@ GENERATOR_SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.h
 VIEWS := $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell).gds)
 EXTRACTED := $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 
-.PHONY: all generator cells extract lef venv check signoff test energy install clean
+.PHONY: all generator cells extract lef venv check signoff test energy cost install clean
 
 all: cells extract
 
@@ -71,6 +71,10 @@ test: all $(PYTHON_SETUP)
 # ENERGY STUDY of the decoders, which CI does not run; its tests are part of make test
 energy: $(PYTHON_SETUP)
 	@$(STAGE) energy "the sizings of benches/energy_sizings.toml" env OMP_NUM_THREADS=1 $(PYTHON) benches/energy_study.py study --out $(BUILD)/energy --jobs $(JOBS) --table doc/energy_results.md --plot doc/energy.png
+
+# COST OF CHARACTERISATION, one arc of each cell timed on its extracted netlist; CI runs its tests only
+cost: extract $(PYTHON_SETUP)
+	@$(STAGE) cost "one arc of each of $(words $(CELLS)) cells at tt and ss" env OMP_NUM_THREADS=1 $(PYTHON) benches/char_cost.py --out $(BUILD)/cost --jobs $(JOBS)
 
 # INSTALL
 install: generator

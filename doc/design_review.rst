@@ -199,5 +199,9 @@ The findings keep the reviewer's numbers, which follow on from those of the firs
      - medium
      - The CI stage table is measured again on the extracted THA and TDFFRS once the decoder is chosen,
        and side states that do not change a result are left out.
-     - the energy study kept the ratioed decoder, so the 96-device half-rail netlist of this case does
-       not arise; the characterisation stage is not built, pending ``library:view:liberty``
+     - The energy study kept the ratioed decoder, so the 96-device half-rail netlist of this case does
+       not arise. ``benches/char_cost.py`` timed one arc of each drawn cell on its extracted netlist and
+       counts each cell's arcs after merging side states: a 10 ns transient of THA at ss takes 0.54 s,
+       and with 40 ns transients the four drawn cells alone would take about 22 minutes on 2 cores (run
+       cost-20261220T145947Z-8f44001, note Cost of characterising the drawn cells). The characterisation
+       stage is not built, pending ``library:view:liberty``, whose row carries the figure

@@ -70,12 +70,12 @@ def test_stage_seconds(jobs, seconds):
 
 def test_clean_log():
     cost = char_cost.read_log(LOG.read_text(), 9)
-    assert cost.load_s == pytest.approx(6.87312)
+    assert cost.load_s == pytest.approx(6.29122)
     assert len(cost.transient_s) == 9
-    assert cost.transient_s[0] == pytest.approx(0.693311)
-    assert cost.transient_s[-1] == pytest.approx(0.495737)
+    assert cost.transient_s[0] == pytest.approx(0.532055)
+    assert cost.transient_s[-1] == pytest.approx(0.77319)
     assert cost.timepoints == [2013] * 3 + [2014] * 6
-    assert cost.elapsed_s == pytest.approx(13.466)
+    assert cost.elapsed_s == pytest.approx(13.492)
     assert cost.mean_transient_s() == pytest.approx(sum(cost.transient_s) / 9)
 
 
@@ -91,7 +91,7 @@ def test_fewer_transients_fail():
 
 
 def test_garbled_value_fails():
-    text = LOG.read_text().replace("= 0.693311", "= 0.69x311")
+    text = LOG.read_text().replace("= 0.532055", "= 0.53x055")
     with pytest.raises(char_cost.CostError, match="unreadable"):
         char_cost.read_log(text, 9)
 
@@ -108,15 +108,15 @@ def test_transient_cut_short_fails():
         char_cost.read_log(text, 9)
 
 
-# The log's parts add up to 11.6847 s against an elapsed 13.466 s.
+# The log's parts add up to 11.5927 s against an elapsed 13.492 s.
 @pytest.mark.parametrize("elapsed, fails", [
-    ("11.684", True),
-    ("11.685", False),
-    ("23.369", False),
-    ("23.370", True),
+    ("11.592", True),
+    ("11.593", False),
+    ("23.185", False),
+    ("23.186", True),
 ])
 def test_parts_against_elapsed(elapsed, fails):
-    text = LOG.read_text().replace("Total elapsed time (seconds) = 13.466", f"Total elapsed time (seconds) = {elapsed}")
+    text = LOG.read_text().replace("Total elapsed time (seconds) = 13.492", f"Total elapsed time (seconds) = {elapsed}")
     if fails:
         with pytest.raises(char_cost.CostError, match="elapsed"):
             char_cost.read_log(text, 9)

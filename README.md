@@ -23,6 +23,7 @@ The project needs a machine with the sky130A kit under `PDK_ROOT`, ngspice, Magi
     make check      # the same, then `signoff run signoff/optern.toml` and the pytest suite
     make install    # copies the generator to PREFIX/bin/optern, PREFIX being /usr/local unless given
     make energy     # the energy study of the decoders, JOBS=N workers; CI runs its tests, not the study
+    make cost       # times one characterisation arc of each cell on its extracted netlist, JOBS=N workers
 
 The tests run in `build/venv`, which make creates once with the pins of `requirements.txt` and makes again only when that file changes. It holds pytest, gdstk and klayout for the tests, matplotlib for plots, and numpy as they need it. `make test PYTHON=...` runs them with another interpreter instead, which then brings its own packages.
 
@@ -35,7 +36,7 @@ The tests run in `build/venv`, which make creates once with the pins of `require
 | src/ | the generator: geom, tech (layer map, generated rule table), io (GDS, .mag, LEF, CDL), layout (row template, device strips, column placement, wiring, the cell router), check (the rule guard), cells |
 | tools/ | the rule table generator, the size check, the stage timer, the audit of printed truth tables |
 | cells/ | schematics, the source of every device size |
-| benches/ | ngspice decks run by signoff, their generator and post-processing, the truth tables, the energy study of the decoders with its list of sizings, and the comparison of TDFFRS's latch with the latch of two cross-coupled STIs |
+| benches/ | ngspice decks run by signoff, their generator and post-processing, the truth tables, the energy study of the decoders with its list of sizings, the timing of one characterisation arc of each cell, and the comparison of TDFFRS's latch with the latch of two cross-coupled STIs |
 | verilog/ | the library's Verilog model, two bits per trit |
 | lef/ | committed LEF views, equal to the rebuilt ones |
 | signoff/ | optern.toml, the locked limits and the pending list |
