@@ -157,13 +157,23 @@ def test_missing_subcircuit_fails(tmp_path):
         char_cost.deck("sti", check_sizes.CORNERS[0], Path("models.lib"), tmp_path)
 
 
-def test_missing_netlist_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    with pytest.raises(char_cost.CostError, match="missing"):
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(char_cost.CostError, match="sti.spice is missing"):
         char_cost.main(["--out", str(tmp_path), "--extracted", str(tmp_path / "none"), "sti"])
 
 
-def test_unknown_cell_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+def test_unknown_cell_fails(tmp_path):
     with pytest.raises(char_cost.CostError, match="no stimulus"):
-        char_cost.main(["--out", str(tmp_path), "nokit_cell"])
+        char_cost.main(["--out", str(tmp_path), "inv_9"])
+
+
+def test_unset_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(char_cost.CostError, match="PDK_ROOT is not set"):
+        char_cost.main(["--out", str(tmp_path), "sti"])
+
+
+def test_wrong_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(char_cost.CostError, match="models"):
+        char_cost.main(["--out", str(tmp_path), "sti"])
