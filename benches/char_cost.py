@@ -4,7 +4,6 @@ import itertools
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -197,16 +196,11 @@ def read_log(text, count, stop_ns=STOP_NS):
 
 
 def run(name, corner, models, extracted, folder, ngspice, stop_ns):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck(name, corner, models, extracted, stop_ns))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise CostError(f"ngspice exit {done.returncode} in {folder}")
-    return read_log((folder / "ngspice.log").read_text(), len(SLEWS_PS) * len(LOADS_FF), stop_ns)
+    try:
+        log = check_sizes.run_batch(folder, deck(name, corner, models, extracted, stop_ns), ngspice, f"in {folder}")
+    except check_sizes.CheckError as error:
+        raise CostError(str(error)) from None
+    return read_log(log.read_text(), len(SLEWS_PS) * len(LOADS_FF), stop_ns)
 
 
 # ESTIMATE
@@ -229,13 +223,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=list(STIMULI))
     args = parser.parse_args(argv)
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CostError("PDK_ROOT is not set")
-    models = Path(pdk_root) / check_sizes.MODEL_FILE
+    try:
+        models = check_sizes.model_file(os.environ)
+    except check_sizes.CheckError as error:
+        raise CostError(str(error)) from None
     ngspice = shutil.which("ngspice")
-    if not models.is_file() or not ngspice:
-        raise CostError("the kit's models or ngspice are missing")
+    if not ngspice:
+        raise CostError("ngspice is not on PATH")
     extracted = Path(args.extracted).resolve()
     for name in args.cells:
         if name not in STIMULI:

@@ -308,25 +308,17 @@ def pick(candidates):
 # RUNS
 
 def model_file():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set")
-    path = Path(pdk_root) / check_sizes.MODEL_FILE
-    if not path.is_file():
-        raise StudyError(f"model file {path} is missing")
-    return path.resolve()
+    try:
+        return check_sizes.model_file(os.environ)
+    except check_sizes.CheckError as error:
+        raise StudyError(str(error)) from None
 
 
 def run_ngspice(folder, text, ngspice):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise StudyError(f"ngspice exit {done.returncode} in {folder.name}, see its ngspice.log")
+    try:
+        check_sizes.run_batch(folder, text, ngspice, f"in {folder.name}")
+    except check_sizes.CheckError as error:
+        raise StudyError(str(error)) from None
 
 
 def study_walk():

@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -93,13 +92,10 @@ def device_count(name, found, within=()):
 # RUNS
 
 def model_file(environ):
-    pdk_root = environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CompareError("PDK_ROOT is not set")
-    path = Path(pdk_root) / check_sizes.MODEL_FILE
-    if not path.is_file():
-        raise CompareError(f"model file {path} is missing")
-    return path.resolve()
+    try:
+        return check_sizes.model_file(environ)
+    except check_sizes.CheckError as error:
+        raise CompareError(str(error)) from None
 
 
 def deck_text(corner, models):
@@ -116,17 +112,11 @@ def deck_text(corner, models):
 
 def run_corner(corner, folder, models, ngspice):
     """{figure: value} of one ngspice run at one corner, in a folder of its own."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck_text(corner, models))
-    environ = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run([str(ngspice), "-b", "deck.sp"], cwd=folder, env=environ, stdin=subprocess.DEVNULL,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise CompareError(f"ngspice exit {done.returncode} at {corner[0]}, see {folder / 'ngspice.log'}")
-    return read_figures((folder / "ngspice.log").read_text())
+    try:
+        log = check_sizes.run_batch(folder, deck_text(corner, models), ngspice, f"at {corner[0]}")
+    except check_sizes.CheckError as error:
+        raise CompareError(str(error)) from None
+    return read_figures(log.read_text())
 
 
 # FIGURES

@@ -1,4 +1,5 @@
 import os
+import stat
 import subprocess
 from pathlib import Path
 
@@ -27,3 +28,14 @@ def run(command, **kwargs):
     env = kwargs.pop("env", None)
     return subprocess.run([str(c) for c in command], capture_output=True, text=True, cwd=ROOT,
                           env=env if env is not None else os.environ.copy(), **kwargs)
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    """A stand-in for ngspice that runs a shell script, for runs that must fail."""
+    def make(script):
+        path = tmp_path / "ngspice"
+        path.write_text("#!/bin/sh\n" + script)
+        path.chmod(path.stat().st_mode | stat.S_IEXEC)
+        return path
+    return make

@@ -175,5 +175,34 @@ def test_unset_kit_fails(tmp_path, monkeypatch):
 
 def test_wrong_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(char_cost.CostError, match="models"):
+    with pytest.raises(char_cost.CostError, match="model file"):
         char_cost.main(["--out", str(tmp_path), "sti"])
+
+
+# RUNS
+
+def extracted_sti(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "sti.spice").write_text((ROOT / "build" / "extracted" / "sti.spice").read_text())
+    return folder
+
+
+def test_ngspice_exit_fails(tmp_path, fake_ngspice):
+    ngspice = fake_ngspice("echo 'Error: no such model'\nexit 1\n")
+    with pytest.raises(char_cost.CostError, match="ngspice exit 1 in"):
+        char_cost.run("sti", check_sizes.CORNERS[0], Path("/none.lib"), extracted_sti(tmp_path), tmp_path / "run",
+                      ngspice, char_cost.STOP_NS)
+
+
+def test_run_without_resource_report_fails(tmp_path, fake_ngspice):
+    ngspice = fake_ngspice("echo 'Note: nothing'\nexit 0\n")
+    with pytest.raises(char_cost.CostError, match="resource report is missing"):
+        char_cost.run("sti", check_sizes.CORNERS[0], Path("/none.lib"), extracted_sti(tmp_path), tmp_path / "run",
+                      ngspice, char_cost.STOP_NS)
+
+
+def test_ngspice_that_cannot_start_fails(tmp_path):
+    with pytest.raises(char_cost.CostError, match="cannot start"):
+        char_cost.run("sti", check_sizes.CORNERS[0], Path("/none.lib"), extracted_sti(tmp_path), tmp_path / "run",
+                      tmp_path / "none" / "ngspice", char_cost.STOP_NS)

@@ -1,5 +1,4 @@
 import os
-import stat
 import sys
 from pathlib import Path
 
@@ -186,21 +185,14 @@ def test_tables_put_each_corner_in_its_column():
 
 # RUNS
 
-def fake_ngspice(tmp_path, script):
-    path = tmp_path / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return path
-
-
-def test_ngspice_exit_fails(tmp_path):
-    ngspice = fake_ngspice(tmp_path, "echo 'Error: no such vector'\nexit 1\n")
+def test_ngspice_exit_fails(tmp_path, fake_ngspice):
+    ngspice = fake_ngspice("echo 'Error: no such vector'\nexit 1\n")
     with pytest.raises(CompareError, match="ngspice exit 1 at tt"):
         latch_compare.run_corner(("tt", "tt", 1.8, 25), tmp_path / "tt", Path("/none.lib"), ngspice)
 
 
-def test_run_without_measures_fails(tmp_path):
-    ngspice = fake_ngspice(tmp_path, "echo 'Note: no measures'\nexit 0\n")
+def test_run_without_measures_fails(tmp_path, fake_ngspice):
+    ngspice = fake_ngspice("echo 'Note: no measures'\nexit 0\n")
     with pytest.raises(CompareError, match="printed no q_buffer_q0_pct"):
         latch_compare.run_corner(("tt", "tt", 1.8, 25), tmp_path / "tt", Path("/none.lib"), ngspice)
 

@@ -227,6 +227,37 @@ def check_corner(corner, sizes, model_file, ngspice, run_dir):
     return verdicts
 
 
+# KIT AND BATCH RUNS
+
+def model_file(environ):
+    pdk_root = environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    path = Path(pdk_root) / MODEL_FILE
+    if not path.is_file():
+        raise CheckError(f"model file {path} is missing")
+    return path.resolve()
+
+
+def run_batch(folder, text, ngspice, where):
+    """Runs text as deck.sp in folder on one thread; returns the path of ngspice's log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    log_path = folder / "ngspice.log"
+    try:
+        with open(log_path, "w") as log:
+            done = subprocess.run([str(ngspice), "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                  stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise CheckError(f"cannot start {ngspice}: {error.strerror}") from None
+    if done.returncode:
+        raise CheckError(f"ngspice exit {done.returncode} {where}, see {log_path}")
+    return log_path
+
+
 # TABLE
 
 def shown(path):
@@ -265,12 +296,7 @@ def main(argv=None):
         if not sizes:
             raise CheckError("the schematics hold no devices")
 
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise CheckError("PDK_ROOT is not set")
-        model_file = Path(pdk_root) / MODEL_FILE
-        if not model_file.is_file():
-            raise CheckError(f"model file {model_file} is missing")
+        models = model_file(os.environ)
         ngspice = shutil.which(args.ngspice)
         if not ngspice:
             raise CheckError(f"{args.ngspice} not found")
@@ -278,7 +304,7 @@ def main(argv=None):
         args.run_dir.mkdir(parents=True, exist_ok=True)
         verdicts = {}
         for corner in CORNERS:
-            verdicts[corner[0]] = check_corner(corner, sizes, model_file.resolve(), ngspice, args.run_dir)
+            verdicts[corner[0]] = check_corner(corner, sizes, models, ngspice, args.run_dir)
     except CheckError as error:
         print(f"check_sizes: {error}", file=sys.stderr)
         return 2
