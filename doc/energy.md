@@ -4,7 +4,7 @@ Every ternary cell decodes each input into four binary decodes, nti (the input i
 input is not 2) and pti_b, and drives its output through networks to VSS, VMID and VDD that those
 decodes gate. The decoder sets both input bands and nearly all of a cell's static current, and every
 cell repeats it once per input. We chose it on STI before drawing THA and TDFFRS, by energy per
-operation at 100 MHz, and redrew STI and TMIN with the winner.
+operation at 100 MHz with one input change in four cycles, and redrew STI and TMIN with the winner.
 
 The study kept the ratioed family, re-sized with one PTI pull-up finger instead of three. The best
 half-rail sizings used about a third of its energy per operation, but none of the 24 read an input at
@@ -76,7 +76,7 @@ run within 1% and 0.1% of VDD.
 From run energy-20261220T085834Z-740162a of `make energy`, on the schematics. Every sizing is in
 `doc/energy_results.md`, written by the same run, and in the plot below.
 
-| sizing | form | counts | energy per op, fJ, tt / ss | with regulator, fJ, tt | static current, A at VMID, nA, tt | worst delay, ps, tt / ss | worst settle, ns, tt / ss |
+| sizing | form | counts | energy per op at 100 MHz, one input change in four cycles, fJ, tt / ss | the same activity with regulator, fJ, tt | static current, A at VMID, nA, tt | worst delay, ps, tt / ss | worst settle, ns, tt / ss |
 |---|---|---|---|---|---|---|---|
 | pti_single_pull_up, chosen | ratioed | yes | 22.20 / 14.50 | 24.62 | 1412 | 1362 / 2328 | 5.71 / 8.50 |
 | ratioed_drawn, as drawn before | ratioed | yes | 23.52 / 15.56 | 26.36 | 1413 | 1402 / 2382 | 4.01 / 8.49 |
@@ -143,8 +143,8 @@ currents with every input tied to one level.
 | current from VDD, inputs at 0, nA, tt / ss | 1.36 / 3.80 | 1.36 / 3.80 | 2.52 / 6.89 | 2.52 / 6.89 |
 | current from VDD, inputs at VMID, uA, tt / ss | 1.413 / 0.681 | 1.412 / 0.681 | 2.825 / 1.359 | 2.823 / 1.358 |
 | current from VDD, inputs at VDD, nA, tt / ss | 9.98 / 27.26 | 5.00 / 13.65 | 16.3 / 44.7 | 6.35 / 17.42 |
-| energy per operation, fJ, tt / ss | 28.49 / 19.57 | 26.54 / 18.00 | 30.83 / 18.52 | 29.00 / 16.94 |
-| with regulator, fJ, tt / ss | 31.94 / 22.20 | 29.50 / 20.26 | 33.17 / 20.32 | 30.96 / 18.45 |
+| energy per operation at 100 MHz, one input change in four cycles, fJ, tt / ss | 28.49 / 19.57 | 26.54 / 18.00 | 30.83 / 18.52 | 29.00 / 16.94 |
+| the same activity with regulator, fJ, tt / ss | 31.94 / 22.20 | 29.50 / 20.26 | 33.17 / 20.32 | 30.96 / 18.45 |
 
 TMIN's energy per operation counts every change of one input from every one of its nine states. The
 extracted STI uses 20 to 26% more energy per operation than its schematic in run

@@ -20,6 +20,29 @@ column planner: the paper's NTI and PTI with one low-threshold finger on the PTI
 inverters where the cell needs nti_b and pti_b. The note Energy study of the decoders gives the
 families, the sizings and why the ratioed family stayed.
 
+## Levels
+
+A trit is one wire at one of three levels. VMID is a supply of its own.
+
+| trit | level | output band, driven | input band, read correctly |
+|---|---|---|---|
+| 0 | VSS | at most 5% of VDD | at most 15% of VDD |
+| 1 | VMID = VDD/2 | within 5% of VDD of VMID | within 15% of VDD of VMID |
+| 2 | VDD | at least 95% of VDD | at least 85% of VDD |
+
+Inputs are read correctly within their input bands, and outputs settle within their output bands,
+at the two corners that the benches run: tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Every simulated
+figure of the cell notes comes from these two corners. No other supply or temperature is verified,
+and outside them these cases fail:
+
+- With slow transistors at 1.60 V and 25 C, the PTI switching point of every cell falls below 65% of
+  VDD, so an input at the top of the level-1 band reads as 2. Inputs within 5% of VDD of their levels,
+  as the library's own outputs give, are still read correctly there.
+- At the same corner, TDFFRS's Q falls from 2 to 1 more slowly after CLK than at ss at 100 C, so ss
+  is not the slowest corner of that edge.
+- With slow transistors at 1.60 V and -40 C, TDFFRS fails to capture a 1 that follows a 2 unless D has
+  long settled before the clock edge, because the master's input gate passes VMID slowly there.
+
 ## Truth tables
 
 `benches/ternary.py` derives the truth table of every function of the library from its definition (STI

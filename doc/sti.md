@@ -91,8 +91,8 @@ the netlist that `signoff extract` writes from the layout.
 | largest distance from VMID, % of VDD | 0.0035 | 0.0183 | 5 |
 | lowest output meant as 2, % of VDD | 99.9995 | 99.9977 | 95 |
 | truth errors (31 samples) | 0 | 0 | 0 |
-| energy per operation at 100 MHz, fJ | 26.54 | 18.00 | above 0, a measured value |
-| the same with VMID drawn from VDD, fJ | 29.50 | 20.26 | above 0, a measured value |
+| energy per operation at 100 MHz, one input change in four cycles, fJ | 26.54 | 18.00 | above 0, a measured value |
+| the same activity with VMID drawn from VDD, fJ | 29.50 | 20.26 | above 0, a measured value |
 
 The cell's area is 32.53 um2. The static current peaks with A at the 65% band edge, where the PTI
 pull-up is still on and the PTI pull-down is well on. The negative VMID current is the leakage of the

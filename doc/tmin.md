@@ -93,11 +93,13 @@ the netlist that `signoff extract` writes from the layout.
 | current from VDD, both inputs at VMID, uA | 2.823 | 1.358 | above 0, a measured value |
 | current from VDD, both inputs at VDD, nA | 6.35 | 17.42 | above 0, a measured value |
 | current out of VMID, both inputs at VMID, uA | -0.0013 | -0.0038 | none, never a credit |
-| energy per operation at 100 MHz, fJ | 29.00 | 16.94 | above 0, a measured value |
-| the same with VMID drawn from VDD, fJ | 30.96 | 18.45 | above 0, a measured value |
+| energy per operation at 100 MHz, one input change in four cycles, fJ | 29.00 | 16.94 | above 0, a measured value |
+| the same activity with VMID drawn from VDD, fJ | 30.96 | 18.45 | above 0, a measured value |
 
 The cell's area is 57.56 um2, 46 sites. Both decoders conduct with their input at VMID, so the static
-current is twice STI's. `tmin_dc` gives the current at all nine pairs of nominal levels.
+current is twice STI's. `tmin_dc` gives the current at all nine pairs of nominal levels. The energy per
+operation takes its switching energy as the mean over every change of one input from each of the nine
+states, and its static power as the mean over the nine states.
 
 ## Open
 
