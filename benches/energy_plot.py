@@ -40,7 +40,7 @@ def draw(results, out, identity, chosen):
         axis.set_title(label, fontsize=10)
         axis.set_xlabel("worst delay into a fanout of two, ns")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("energy per operation at 100 MHz, fJ")
+    axes[0].set_ylabel("energy per operation at 100 MHz,\none input change in four cycles, fJ")
     axes[0].set_ylim(bottom=0)
     axes[1].legend(fontsize=7, loc="upper right")
     figure.suptitle(f"STI decoders, run {identity}", fontsize=10)
