@@ -3,9 +3,11 @@ Design review findings
 
 The plan was reviewed before design work began, and a second set of cases came later from a reading of
 the plan and the specification. The plan was then revised, for half-rail decoders and two-row cells
-among other things, and reviewed once more. These tables follow each finding into the project: what
-fails, how badly, what we changed, and the test or run that covers it here. Where the part it concerns
-is not built yet, the last column names the row of ``signoff/pending`` that keeps it open.
+among other things, and reviewed once more. Once the four central cells were drawn, the plan gained a
+raised-threshold decoder family, a recipe for the routed block and a Liberty form, and was reviewed a
+third time. These tables follow each finding into the project: what fails, how badly, what we changed,
+and the test or run that covers it here. Where the part it concerns is not built yet, the last column
+names the row of ``signoff/pending`` that keeps it open.
 
 First review
 ------------
@@ -205,3 +207,56 @@ The findings keep the reviewer's numbers, which follow on from those of the firs
        and with 40 ns transients the four drawn cells alone would take about 22 minutes on 2 cores (run
        cost-20261220T145947Z-8f44001, note Cost of characterising the drawn cells). The characterisation
        stage is not built, pending ``library:view:liberty``, whose row carries the figure
+
+Review of the third plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A tcount_truth that counts up from 0000 through every carry length needs about 33 cycles. One
+       TDFFRS and four THA settle in each cycle, so the period is at least 36 ns at ss, and at the
+       reviewer's 0.69 s of CPU per simulated ns on about 560 extracted devices the ss run alone comes
+       near 27 minutes, and CI over 60.
+     - high
+     - The bench loads its states through SET_B, RESET_B, INC at 2 or ``.ic`` on labelled storage nodes,
+       and runs at most 16 cycles a corner. The CI table gets a row for it, measured on 2 cores.
+     - not built; pending ``optern:spec:tcount_*`` and ``library:block:tcount``
+   * - 15
+     - A raised-threshold PTI with too strong a keeper fell at 59% of VDD (0.42 um keeper) down to 45%
+       (4 um) on a ramp at tt, while it rose at 82%. A cell with it reads 65% arriving from 2 as a 2, yet
+       a DC sweep in one direction and a truth bench that reaches 65% only from below both pass it.
+     - high
+     - Every dc bench takes both points of each decoder from slow ramps, and its rows hold both in the
+       band. Every truth bench reaches 35% and 65% of VDD from above and from below.
+     - For the ratioed decoder now drawn, ``sti_dc`` and ``tdffrs_switch`` sweep up and back down and
+       print each point once for each direction under one row, and ``tests/test_second_runs.py`` matches
+       sti_dc's points with a slow ramp within 0.3% of VDD. The walks of sti_truth, tmin_truth and
+       tha_truth reach every band edge from both sides. tdffrs_truth captures 35% only after D sat at 0
+       and 65% only after 2. The raised-threshold family is not studied, pending
+       ``library:study:raised_threshold``, whose row carries both gaps
+   * - 16
+     - In a model with [1:0] ports, Icarus says "Bit selects are not currently supported in path
+       declarations" and gives every bit the LSB's delay, so a 0 to 2 step took 0.9 ns where its arc
+       said 1.4 ns. With scalar ports a 2 to 1 move took the 0-1 arc's delay, and the two bits of one
+       output moving apart passed through 2'b11. A test that compares text passes all of it.
+     - medium
+     - Specify goes into a core module with scalar ports, both bits of one output move from one table
+       entry, and a test runs Icarus over every transition, compares change times with Liberty and
+       fails on any "sorry" line. Moves the simulator cannot select are listed as misses.
+     - not built; pending ``library:view:verilog_specify``
+   * - 17
+     - A settle to within 5% of VDD of a level takes about 3.3 midpoint delays of a single-pole stage,
+       so tcount settles in about 1.5 times the sum of its cells' delays. Any tolerance on that hand sum
+       that passes the correct block also passes one twice as slow.
+     - medium
+     - The block's settle is compared within 30% with a second simulation of the bare path, TDFFRS and
+       four THA extracted with ideal wires and the same settle rule. The hand sum is a lower bound only.
+     - not built; pending ``library:block:tcount``

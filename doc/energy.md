@@ -73,7 +73,7 @@ run within 1% and 0.1% of VDD.
 
 ## Results
 
-From run energy-20261220T085834Z-740162a of `make energy`, on the schematics. Every sizing is in
+From run energy-20261221T013415Z-09f8157 of `make energy`, on the schematics. Every sizing is in
 `doc/energy_results.md`, written by the same run, and in the plot below.
 
 | sizing | form | counts | energy per op at 100 MHz, one input change in four cycles, fJ, tt / ss | the same activity with regulator, fJ, tt | static current, A at VMID, nA, tt | worst delay, ps, tt / ss | worst settle, ns, tt / ss |
@@ -102,7 +102,7 @@ From run energy-20261220T085834Z-740162a of `make energy`, on the schematics. Ev
 
 ## Why the ratioed family stays
 
-The figures of this section come from the same run, energy-20261220T085834Z-740162a, except where a
+The figures of this section come from the same run, energy-20261221T013415Z-09f8157, except where a
 line says otherwise.
 
 The half-rail sizings draw 9 to 17 nA from VDD at any level, against 1.4 uA for the ratioed ones at
@@ -148,7 +148,7 @@ currents with every input tied to one level.
 
 TMIN's energy per operation counts every change of one input from every one of its nine states. The
 extracted STI uses 20 to 26% more energy per operation than its schematic in run
-energy-20261220T085834Z-740162a, the charge of its extracted wiring and junctions.
+energy-20261221T013415Z-09f8157, the charge of its extracted wiring and junctions.
 
 ## Open
 

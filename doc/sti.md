@@ -105,4 +105,4 @@ decoders, section STI and TMIN before and after, compares these figures with the
 - signoff's logic check cannot drive a three-level pin, so `sti_truth` stands in (a 'tool:' row).
 - A Y rising from 0 to 2 crosses 3VDD/4 282 ps after VDD/2 at tt (bench `sti_pause` in the run of
   Results). Its edge is slow enough that the delay rule times it at VDD/2 (the energy study's run
-  energy-20261220T085834Z-740162a), so the characteriser must apply the same rule.
+  energy-20261221T013415Z-09f8157), so the characteriser must apply the same rule.
